@@ -117,10 +117,6 @@ C {lab_pin.sym} 580 520 0 0 {name=l68 lab=st}
 C {lab_pin.sym} 620 550 0 0 {name=l69 lab=VSS}
 C {lab_pin.sym} 620 520 0 0 {name=l70 lab=VSS}
 T {minimum size pulls pg down at once} 640 500 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 900 0 0 0 {name=C1 model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {lab_pin.sym} 900 -30 0 0 {name=l71 lab=ng}
-C {lab_pin.sym} 900 30 0 0 {name=l72 lab=VSS}
-T {1.8 pF keeps ng low through a supply ramp, so only M10 starts the core} 920 -20 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1500 -300 0 0 {name=C2 model=cap_mim_m3_1 W=11 L=11 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1500 -330 0 0 {name=l73 lab=pg}
 C {lab_pin.sym} 1500 -270 0 0 {name=l74 lab=VDD}

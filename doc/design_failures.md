@@ -41,10 +41,18 @@ corner (bias_startup).
 operating point at ss and 1.7 V. Both are low-threshold now.
 
 **Start-up fault not caught.** With the start-up device left open, the source
-still started through junction leakage within 100 us, so the planted fault
-passed. A 1.8 pF capacitor on the start node, a narrower M2 and L = 8 mirrors
-remove the leakage path, and the source now stays off without the start-up
-device (fault bias_startup_open gives settle_us = 150).
+still started through junction leakage within 100 us, so the first planted
+fault passed. A 1.8 pF capacitor on the start node (C1) then held ng low
+through the ramp, so that only M10 could start the core. That capacitor had
+no other purpose, and a design is not made larger so that a fault gets
+caught. Without it the source settles in 17.4, 18.8 and 13.0 us at tt,
+ss_cold and ff_hot (bias_startup), and a 0.1 V supply step gives the same
+current transient with or without it (bias_supply_step, 1.8 pF: 443, 391 and
+383%; without: 450, 448 and 437% of the final change at tt, ss_cold and
+ff_hot), so C1 is removed. An open start-up device is still not caught,
+because leakage starts the source on its own. The planted fault is now a
+drain of M10 labelled ng instead of pg, which holds M2's gate low: settle_us
+is 150 at tt and ss_cold. At ff_hot that slip still starts (13.0 us).
 
 **Mirror mismatch.** With W = 2, L = 2 mirrors the outputs spread by 6.3%
 (sigma) over mismatch. W = 8, L = 8 brings this to 3.3%.
