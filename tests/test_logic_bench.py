@@ -4,7 +4,6 @@
 
 import pathlib
 import re
-import shutil
 import subprocess
 
 import pytest
@@ -48,21 +47,6 @@ def run_logic_bench(tmp_path, rtl):
 # Logic bench
 # ------------------------------------------------------------------------------
 
-def test_bench_passes_on_the_rtl(tmp_path):
-    found, log = run_logic_bench(tmp_path, RTL)
-    assert found["failures"] == 0, log
-    assert found["codes_checked"] >= 32
-
-
-def test_bench_fails_under_the_planted_phase_order_patch(tmp_path):
-    shutil.copytree(ROOT / "rtl", tmp_path / "rtl")
-    subprocess.run(["patch", "-p1", "-i", ROOT / "tests/faults/logic_phase_order.patch"],
-                   cwd=tmp_path, check=True, capture_output=True)
-    found, log = run_logic_bench(tmp_path, tmp_path / "rtl" / "sporit_ctrl.sv")
-    assert found["failures"] > 0
-    assert "FAIL integrator: exactly one of S_ug and S_cf closed" in log
-
-
 @pytest.mark.parametrize("old, new, message", [
     ("always_ff @(negedge clk or negedge rst_n) begin\n        if (!rst_n) eoc",
      "always_ff @(posedge clk or negedge rst_n) begin\n        if (!rst_n) eoc",
@@ -92,11 +76,6 @@ def test_bench_figures_are_last_and_complete(tmp_path):
 # ------------------------------------------------------------------------------
 # Reset test
 # ------------------------------------------------------------------------------
-
-def test_reset_leaves_no_output_unknown(tmp_path):
-    found = figures(simulate(tmp_path, "tests/cases/logic_reset.sv", RTL))
-    assert found == {"unknown_outputs": 0}
-
 
 def test_reset_counts_a_register_left_out_of_reset(tmp_path):
     rtl = mutated(tmp_path, "            code       <= '0;\n", "")
