@@ -412,160 +412,180 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 2850 0 0 0 {name=Cz3 model=cap_mim_m3_1 W=15.6
 C {lab_pin.sym} 2850 -30 0 0 {name=l255 lab=vzero}
 C {lab_pin.sym} 2850 30 0 0 {name=l256 lab=VSS}
 T {zero node, 2 pF = both Ca} 2880 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3000 0 0 0 {name=Cxp model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3000 -30 0 0 {name=l257 lab=SUMP}
+C {lab_pin.sym} 3000 30 0 0 {name=l258 lab=vkick}
+T {Cx, Cx*VDD = Ca*0.45 V} 3030 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3150 0 0 0 {name=Cxn model=cap_mim_m3_1 W=11.0 L=11.0 MF=1 spiceprefix=X}
+C {lab_pin.sym} 3150 -30 0 0 {name=l259 lab=SUMN}
+C {lab_pin.sym} 3150 30 0 0 {name=l260 lab=vkick}
+T {Cx, Cx*VDD = Ca*0.45 V} 3180 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=Mkickp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 -30 0 0 {name=l261 lab=VDD}
+C {lab_pin.sym} 3280 0 0 0 {name=l262 lab=S_IN_gn}
+C {lab_pin.sym} 3320 30 0 0 {name=l263 lab=vkick}
+C {lab_pin.sym} 3320 0 0 0 {name=l264 lab=VDD}
+T {kick inverter, 5 ns edge} 3340 -10 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 3300 80 0 0 {name=Mkickn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 3320 50 0 0 {name=l265 lab=vkick}
+C {lab_pin.sym} 3280 80 0 0 {name=l266 lab=S_IN_gn}
+C {lab_pin.sym} 3320 110 0 0 {name=l267 lab=VSS}
+C {lab_pin.sym} 3320 80 0 0 {name=l268 lab=VSS}
+T {kick inverter, 5 ns edge} 3340 70 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 200 0 0 {name=Minpn L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 170 0 0 {name=l257 lab=bap}
-C {lab_pin.sym} 1780 200 0 0 {name=l258 lab=S_IN_gn}
-C {lab_pin.sym} 1820 230 0 0 {name=l259 lab=VINP}
-C {lab_pin.sym} 1820 200 0 0 {name=l260 lab=VSS}
+C {lab_pin.sym} 1820 170 0 0 {name=l269 lab=bap}
+C {lab_pin.sym} 1780 200 0 0 {name=l270 lab=S_IN_gn}
+C {lab_pin.sym} 1820 230 0 0 {name=l271 lab=VINP}
+C {lab_pin.sym} 1820 200 0 0 {name=l272 lab=VSS}
 T {input, 0.45 to 1.35 V} 1840 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 200 0 0 {name=Minpp L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 170 0 0 {name=l261 lab=VINP}
-C {lab_pin.sym} 2040 200 0 0 {name=l262 lab=S_IN_gp}
-C {lab_pin.sym} 2080 230 0 0 {name=l263 lab=bap}
-C {lab_pin.sym} 2080 200 0 0 {name=l264 lab=VDD}
+C {lab_pin.sym} 2080 170 0 0 {name=l273 lab=VINP}
+C {lab_pin.sym} 2040 200 0 0 {name=l274 lab=S_IN_gp}
+C {lab_pin.sym} 2080 230 0 0 {name=l275 lab=bap}
+C {lab_pin.sym} 2080 200 0 0 {name=l276 lab=VDD}
 T {input, 0.45 to 1.35 V} 2100 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 320 0 0 {name=Minnn L=0.15 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 290 0 0 {name=l265 lab=ban}
-C {lab_pin.sym} 1780 320 0 0 {name=l266 lab=S_IN_gn}
-C {lab_pin.sym} 1820 350 0 0 {name=l267 lab=VINN}
-C {lab_pin.sym} 1820 320 0 0 {name=l268 lab=VSS}
+C {lab_pin.sym} 1820 290 0 0 {name=l277 lab=ban}
+C {lab_pin.sym} 1780 320 0 0 {name=l278 lab=S_IN_gn}
+C {lab_pin.sym} 1820 350 0 0 {name=l279 lab=VINN}
+C {lab_pin.sym} 1820 320 0 0 {name=l280 lab=VSS}
 T {input, 0.45 to 1.35 V} 1840 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 320 0 0 {name=Minnp L=0.35 W=1.0 nf=1 mult=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 290 0 0 {name=l269 lab=VINN}
-C {lab_pin.sym} 2040 320 0 0 {name=l270 lab=S_IN_gp}
-C {lab_pin.sym} 2080 350 0 0 {name=l271 lab=ban}
-C {lab_pin.sym} 2080 320 0 0 {name=l272 lab=VDD}
+C {lab_pin.sym} 2080 290 0 0 {name=l281 lab=VINN}
+C {lab_pin.sym} 2040 320 0 0 {name=l282 lab=S_IN_gp}
+C {lab_pin.sym} 2080 350 0 0 {name=l283 lab=ban}
+C {lab_pin.sym} 2080 320 0 0 {name=l284 lab=VDD}
 T {input, 0.45 to 1.35 V} 2100 310 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 440 0 0 {name=Mzerpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 410 0 0 {name=l273 lab=bap}
-C {lab_pin.sym} 1780 440 0 0 {name=l274 lab=S_ZERO_gn}
-C {lab_pin.sym} 1820 470 0 0 {name=l275 lab=vzero}
-C {lab_pin.sym} 1820 440 0 0 {name=l276 lab=VSS}
+C {lab_pin.sym} 1820 410 0 0 {name=l285 lab=bap}
+C {lab_pin.sym} 1780 440 0 0 {name=l286 lab=S_ZERO_gn}
+C {lab_pin.sym} 1820 470 0 0 {name=l287 lab=vzero}
+C {lab_pin.sym} 1820 440 0 0 {name=l288 lab=VSS}
 T {zero, both bottoms on one node} 1840 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 440 0 0 {name=Mzerpp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 410 0 0 {name=l277 lab=vzero}
-C {lab_pin.sym} 2040 440 0 0 {name=l278 lab=S_ZERO_gp}
-C {lab_pin.sym} 2080 470 0 0 {name=l279 lab=bap}
-C {lab_pin.sym} 2080 440 0 0 {name=l280 lab=VDD}
+C {lab_pin.sym} 2080 410 0 0 {name=l289 lab=vzero}
+C {lab_pin.sym} 2040 440 0 0 {name=l290 lab=S_ZERO_gp}
+C {lab_pin.sym} 2080 470 0 0 {name=l291 lab=bap}
+C {lab_pin.sym} 2080 440 0 0 {name=l292 lab=VDD}
 T {zero, both bottoms on one node} 2100 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 560 0 0 {name=Mzernn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 530 0 0 {name=l281 lab=ban}
-C {lab_pin.sym} 1780 560 0 0 {name=l282 lab=S_ZERO_gn}
-C {lab_pin.sym} 1820 590 0 0 {name=l283 lab=vzero}
-C {lab_pin.sym} 1820 560 0 0 {name=l284 lab=VSS}
+C {lab_pin.sym} 1820 530 0 0 {name=l293 lab=ban}
+C {lab_pin.sym} 1780 560 0 0 {name=l294 lab=S_ZERO_gn}
+C {lab_pin.sym} 1820 590 0 0 {name=l295 lab=vzero}
+C {lab_pin.sym} 1820 560 0 0 {name=l296 lab=VSS}
 T {zero, both bottoms on one node} 1840 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 560 0 0 {name=Mzernp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 530 0 0 {name=l285 lab=vzero}
-C {lab_pin.sym} 2040 560 0 0 {name=l286 lab=S_ZERO_gp}
-C {lab_pin.sym} 2080 590 0 0 {name=l287 lab=ban}
-C {lab_pin.sym} 2080 560 0 0 {name=l288 lab=VDD}
+C {lab_pin.sym} 2080 530 0 0 {name=l297 lab=vzero}
+C {lab_pin.sym} 2040 560 0 0 {name=l298 lab=S_ZERO_gp}
+C {lab_pin.sym} 2080 590 0 0 {name=l299 lab=ban}
+C {lab_pin.sym} 2080 560 0 0 {name=l300 lab=VDD}
 T {zero, both bottoms on one node} 2100 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1800 680 0 0 {name=Memptn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1820 650 0 0 {name=l289 lab=vzero}
-C {lab_pin.sym} 1780 680 0 0 {name=l290 lab=S_IN_gn}
-C {lab_pin.sym} 1820 710 0 0 {name=l291 lab=VSS}
-C {lab_pin.sym} 1820 680 0 0 {name=l292 lab=VSS}
+C {lab_pin.sym} 1820 650 0 0 {name=l301 lab=vzero}
+C {lab_pin.sym} 1780 680 0 0 {name=l302 lab=S_IN_gn}
+C {lab_pin.sym} 1820 710 0 0 {name=l303 lab=VSS}
+C {lab_pin.sym} 1820 680 0 0 {name=l304 lab=VSS}
 T {zero node emptied while tracking} 1840 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 680 0 0 {name=Memptp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 650 0 0 {name=l293 lab=VSS}
-C {lab_pin.sym} 2040 680 0 0 {name=l294 lab=S_IN_gp}
-C {lab_pin.sym} 2080 710 0 0 {name=l295 lab=vzero}
-C {lab_pin.sym} 2080 680 0 0 {name=l296 lab=VDD}
+C {lab_pin.sym} 2080 650 0 0 {name=l305 lab=VSS}
+C {lab_pin.sym} 2040 680 0 0 {name=l306 lab=S_IN_gp}
+C {lab_pin.sym} 2080 710 0 0 {name=l307 lab=vzero}
+C {lab_pin.sym} 2080 680 0 0 {name=l308 lab=VDD}
 T {zero node emptied while tracking} 2100 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 800 0 0 {name=Mdirpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 770 0 0 {name=l297 lab=bap}
-C {lab_pin.sym} 1780 800 0 0 {name=l298 lab=S_DIR_gn}
-C {lab_pin.sym} 1820 830 0 0 {name=l299 lab=REFP}
-C {lab_pin.sym} 1820 800 0 0 {name=l300 lab=VSS}
+C {lab_pin.sym} 1820 770 0 0 {name=l309 lab=bap}
+C {lab_pin.sym} 1780 800 0 0 {name=l310 lab=S_DIR_gn}
+C {lab_pin.sym} 1820 830 0 0 {name=l311 lab=REFP}
+C {lab_pin.sym} 1820 800 0 0 {name=l312 lab=VSS}
 T {reference direct} 1840 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 800 0 0 {name=Mdirpp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 770 0 0 {name=l301 lab=REFP}
-C {lab_pin.sym} 2040 800 0 0 {name=l302 lab=S_DIR_gp}
-C {lab_pin.sym} 2080 830 0 0 {name=l303 lab=bap}
-C {lab_pin.sym} 2080 800 0 0 {name=l304 lab=VDD}
+C {lab_pin.sym} 2080 770 0 0 {name=l313 lab=REFP}
+C {lab_pin.sym} 2040 800 0 0 {name=l314 lab=S_DIR_gp}
+C {lab_pin.sym} 2080 830 0 0 {name=l315 lab=bap}
+C {lab_pin.sym} 2080 800 0 0 {name=l316 lab=VDD}
 T {reference direct} 2100 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 920 0 0 {name=Mdirnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 890 0 0 {name=l305 lab=ban}
-C {lab_pin.sym} 1780 920 0 0 {name=l306 lab=S_DIR_gn}
-C {lab_pin.sym} 1820 950 0 0 {name=l307 lab=REFN}
-C {lab_pin.sym} 1820 920 0 0 {name=l308 lab=VSS}
+C {lab_pin.sym} 1820 890 0 0 {name=l317 lab=ban}
+C {lab_pin.sym} 1780 920 0 0 {name=l318 lab=S_DIR_gn}
+C {lab_pin.sym} 1820 950 0 0 {name=l319 lab=REFN}
+C {lab_pin.sym} 1820 920 0 0 {name=l320 lab=VSS}
 T {reference direct} 1840 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 920 0 0 {name=Mdirnp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 890 0 0 {name=l309 lab=REFN}
-C {lab_pin.sym} 2040 920 0 0 {name=l310 lab=S_DIR_gp}
-C {lab_pin.sym} 2080 950 0 0 {name=l311 lab=ban}
-C {lab_pin.sym} 2080 920 0 0 {name=l312 lab=VDD}
+C {lab_pin.sym} 2080 890 0 0 {name=l321 lab=REFN}
+C {lab_pin.sym} 2040 920 0 0 {name=l322 lab=S_DIR_gp}
+C {lab_pin.sym} 2080 950 0 0 {name=l323 lab=ban}
+C {lab_pin.sym} 2080 920 0 0 {name=l324 lab=VDD}
 T {reference direct} 2100 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1040 0 0 {name=Mcrspn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1010 0 0 {name=l313 lab=bap}
-C {lab_pin.sym} 1780 1040 0 0 {name=l314 lab=S_CROSS_gn}
-C {lab_pin.sym} 1820 1070 0 0 {name=l315 lab=REFN}
-C {lab_pin.sym} 1820 1040 0 0 {name=l316 lab=VSS}
+C {lab_pin.sym} 1820 1010 0 0 {name=l325 lab=bap}
+C {lab_pin.sym} 1780 1040 0 0 {name=l326 lab=S_CROSS_gn}
+C {lab_pin.sym} 1820 1070 0 0 {name=l327 lab=REFN}
+C {lab_pin.sym} 1820 1040 0 0 {name=l328 lab=VSS}
 T {reference crossed} 1840 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1040 0 0 {name=Mcrspp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 1010 0 0 {name=l317 lab=REFN}
-C {lab_pin.sym} 2040 1040 0 0 {name=l318 lab=S_CROSS_gp}
-C {lab_pin.sym} 2080 1070 0 0 {name=l319 lab=bap}
-C {lab_pin.sym} 2080 1040 0 0 {name=l320 lab=VDD}
+C {lab_pin.sym} 2080 1010 0 0 {name=l329 lab=REFN}
+C {lab_pin.sym} 2040 1040 0 0 {name=l330 lab=S_CROSS_gp}
+C {lab_pin.sym} 2080 1070 0 0 {name=l331 lab=bap}
+C {lab_pin.sym} 2080 1040 0 0 {name=l332 lab=VDD}
 T {reference crossed} 2100 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1160 0 0 {name=Mcrsnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1130 0 0 {name=l321 lab=ban}
-C {lab_pin.sym} 1780 1160 0 0 {name=l322 lab=S_CROSS_gn}
-C {lab_pin.sym} 1820 1190 0 0 {name=l323 lab=REFP}
-C {lab_pin.sym} 1820 1160 0 0 {name=l324 lab=VSS}
+C {lab_pin.sym} 1820 1130 0 0 {name=l333 lab=ban}
+C {lab_pin.sym} 1780 1160 0 0 {name=l334 lab=S_CROSS_gn}
+C {lab_pin.sym} 1820 1190 0 0 {name=l335 lab=REFP}
+C {lab_pin.sym} 1820 1160 0 0 {name=l336 lab=VSS}
 T {reference crossed} 1840 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1160 0 0 {name=Mcrsnp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 1130 0 0 {name=l325 lab=REFP}
-C {lab_pin.sym} 2040 1160 0 0 {name=l326 lab=S_CROSS_gp}
-C {lab_pin.sym} 2080 1190 0 0 {name=l327 lab=ban}
-C {lab_pin.sym} 2080 1160 0 0 {name=l328 lab=VDD}
+C {lab_pin.sym} 2080 1130 0 0 {name=l337 lab=REFP}
+C {lab_pin.sym} 2040 1160 0 0 {name=l338 lab=S_CROSS_gp}
+C {lab_pin.sym} 2080 1190 0 0 {name=l339 lab=ban}
+C {lab_pin.sym} 2080 1160 0 0 {name=l340 lab=VDD}
 T {reference crossed} 2100 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1280 0 0 {name=Mugpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1250 0 0 {name=l329 lab=SUMP}
-C {lab_pin.sym} 1780 1280 0 0 {name=l330 lab=S_UG_gn}
-C {lab_pin.sym} 1820 1310 0 0 {name=l331 lab=OUTN}
-C {lab_pin.sym} 1820 1280 0 0 {name=l332 lab=VSS}
+C {lab_pin.sym} 1820 1250 0 0 {name=l341 lab=SUMP}
+C {lab_pin.sym} 1780 1280 0 0 {name=l342 lab=S_UG_gn}
+C {lab_pin.sym} 1820 1310 0 0 {name=l343 lab=OUTN}
+C {lab_pin.sym} 1820 1280 0 0 {name=l344 lab=VSS}
 T {unity gain, min for injection} 1840 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1280 0 0 {name=Mugpp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 1250 0 0 {name=l333 lab=OUTN}
-C {lab_pin.sym} 2040 1280 0 0 {name=l334 lab=S_UG_gp}
-C {lab_pin.sym} 2080 1310 0 0 {name=l335 lab=SUMP}
-C {lab_pin.sym} 2080 1280 0 0 {name=l336 lab=VDD}
+C {lab_pin.sym} 2080 1250 0 0 {name=l345 lab=OUTN}
+C {lab_pin.sym} 2040 1280 0 0 {name=l346 lab=S_UG_gp}
+C {lab_pin.sym} 2080 1310 0 0 {name=l347 lab=SUMP}
+C {lab_pin.sym} 2080 1280 0 0 {name=l348 lab=VDD}
 T {unity gain, min for injection} 2100 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1400 0 0 {name=Mugnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1370 0 0 {name=l337 lab=SUMN}
-C {lab_pin.sym} 1780 1400 0 0 {name=l338 lab=S_UG_gn}
-C {lab_pin.sym} 1820 1430 0 0 {name=l339 lab=OUTP}
-C {lab_pin.sym} 1820 1400 0 0 {name=l340 lab=VSS}
+C {lab_pin.sym} 1820 1370 0 0 {name=l349 lab=SUMN}
+C {lab_pin.sym} 1780 1400 0 0 {name=l350 lab=S_UG_gn}
+C {lab_pin.sym} 1820 1430 0 0 {name=l351 lab=OUTP}
+C {lab_pin.sym} 1820 1400 0 0 {name=l352 lab=VSS}
 T {unity gain, min for injection} 1840 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 2060 1400 0 0 {name=Mugnp L=0.35 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 2080 1370 0 0 {name=l341 lab=OUTP}
-C {lab_pin.sym} 2040 1400 0 0 {name=l342 lab=S_UG_gp}
-C {lab_pin.sym} 2080 1430 0 0 {name=l343 lab=SUMN}
-C {lab_pin.sym} 2080 1400 0 0 {name=l344 lab=VDD}
+C {lab_pin.sym} 2080 1370 0 0 {name=l353 lab=OUTP}
+C {lab_pin.sym} 2040 1400 0 0 {name=l354 lab=S_UG_gp}
+C {lab_pin.sym} 2080 1430 0 0 {name=l355 lab=SUMN}
+C {lab_pin.sym} 2080 1400 0 0 {name=l356 lab=VDD}
 T {unity gain, min for injection} 2100 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1520 0 0 {name=Mcfpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1490 0 0 {name=l345 lab=fp}
-C {lab_pin.sym} 1780 1520 0 0 {name=l346 lab=S_CF_gn}
-C {lab_pin.sym} 1820 1550 0 0 {name=l347 lab=OUTN}
-C {lab_pin.sym} 1820 1520 0 0 {name=l348 lab=VSS}
+C {lab_pin.sym} 1820 1490 0 0 {name=l357 lab=fp}
+C {lab_pin.sym} 1780 1520 0 0 {name=l358 lab=S_CF_gn}
+C {lab_pin.sym} 1820 1550 0 0 {name=l359 lab=OUTN}
+C {lab_pin.sym} 1820 1520 0 0 {name=l360 lab=VSS}
 T {Cf to output; regular min-length PMOS, fp floats up to 1.5 V} 1840 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 1520 0 0 {name=Mcfpp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 1490 0 0 {name=l349 lab=OUTN}
-C {lab_pin.sym} 2040 1520 0 0 {name=l350 lab=S_CF_gp}
-C {lab_pin.sym} 2080 1550 0 0 {name=l351 lab=fp}
-C {lab_pin.sym} 2080 1520 0 0 {name=l352 lab=VDD}
+C {lab_pin.sym} 2080 1490 0 0 {name=l361 lab=OUTN}
+C {lab_pin.sym} 2040 1520 0 0 {name=l362 lab=S_CF_gp}
+C {lab_pin.sym} 2080 1550 0 0 {name=l363 lab=fp}
+C {lab_pin.sym} 2080 1520 0 0 {name=l364 lab=VDD}
 T {Cf to output; regular min-length PMOS, fp floats up to 1.5 V} 2100 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1800 1640 0 0 {name=Mcfnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
-C {lab_pin.sym} 1820 1610 0 0 {name=l353 lab=fn}
-C {lab_pin.sym} 1780 1640 0 0 {name=l354 lab=S_CF_gn}
-C {lab_pin.sym} 1820 1670 0 0 {name=l355 lab=OUTP}
-C {lab_pin.sym} 1820 1640 0 0 {name=l356 lab=VSS}
+C {lab_pin.sym} 1820 1610 0 0 {name=l365 lab=fn}
+C {lab_pin.sym} 1780 1640 0 0 {name=l366 lab=S_CF_gn}
+C {lab_pin.sym} 1820 1670 0 0 {name=l367 lab=OUTP}
+C {lab_pin.sym} 1820 1640 0 0 {name=l368 lab=VSS}
 T {Cf to output; regular min-length PMOS, fn floats up to 1.5 V} 1840 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2060 1640 0 0 {name=Mcfnp L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 2080 1610 0 0 {name=l357 lab=OUTP}
-C {lab_pin.sym} 2040 1640 0 0 {name=l358 lab=S_CF_gp}
-C {lab_pin.sym} 2080 1670 0 0 {name=l359 lab=fn}
-C {lab_pin.sym} 2080 1640 0 0 {name=l360 lab=VDD}
+C {lab_pin.sym} 2080 1610 0 0 {name=l369 lab=OUTP}
+C {lab_pin.sym} 2040 1640 0 0 {name=l370 lab=S_CF_gp}
+C {lab_pin.sym} 2080 1670 0 0 {name=l371 lab=fn}
+C {lab_pin.sym} 2080 1640 0 0 {name=l372 lab=VDD}
 T {Cf to output; regular min-length PMOS, fn floats up to 1.5 V} 2100 1630 0 0 0.2 0.2 {}
 T {Generated by cells/switch_cells.py. Edit the script, not this sheet.} -600 -560 0 0 0.4 0.4 {}

@@ -36,6 +36,7 @@ TG_SIZES = {
 
 UNIT_SIDE = 15.62   # 0.5 pF cap_mim_m3_1 unit
 CA_SIDE   = 22.2    # 1 pF
+CX_SIDE   = 11.0    # 0.25 pF
 
 
 class Schematic:
@@ -218,6 +219,13 @@ def sampler():
     for unit in range(4):
         sheet.cap(f"Cz{unit}", UNIT_SIDE, "vzero", "VSS", x + 600 + 150 * unit, y,
                   "zero node, 2 pF = both Ca")
+    # Ca's bottoms fall from the input's 0.9 V common mode to the zero node's
+    # 0.45 V at R1. Cx, stepped from VSS to VDD at the same edge, returns that
+    # common-mode charge, so Cf never holds it and the outputs stay at 0.75 V.
+    sheet.cap("Cxp", CX_SIDE, "SUMP", "vkick", x + 1200, y, "Cx, Cx*VDD = Ca*0.45 V")
+    sheet.cap("Cxn", CX_SIDE, "SUMN", "vkick", x + 1350, y, "Cx, Cx*VDD = Ca*0.45 V")
+    sheet.mos("Mkickp", "p", 0.84, 0.15, "vkick", gates["s_in"][0], "VDD", "VDD", x + 1500, y, "kick inverter, 5 ns edge")
+    sheet.mos("Mkickn", "n", 0.42, 0.15, "vkick", gates["s_in"][0], "VSS", "VSS", x + 1500, y + 80, "kick inverter, 5 ns edge")
     y += 200
     rows = [
         ("inp",  "lvt_wide", "bap", "VINP", "s_in", "input, 0.45 to 1.35 V"),
