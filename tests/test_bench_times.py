@@ -33,3 +33,21 @@ def test_times_and_longest(tmp_path, capsys):
 def test_missing_folder_fails(tmp_path):
     with pytest.raises(SystemExit):
         bench_times.main(tmp_path / "nothing")
+
+
+@pytest.mark.parametrize("first, second", [(150, 30), (30, 150)])
+def test_longest_in_either_order(tmp_path, capsys, first, second):
+    make_run(tmp_path / "spec" / "refnet" / "a_first", 1000, 1000 + first)
+    make_run(tmp_path / "spec" / "refnet" / "b_second", 1000, 1000 + second)
+    bench_times.main(tmp_path)
+    lines = {line.split()[0]: line.split()[1:] for line in capsys.readouterr().out.splitlines()[1:]}
+    assert lines["refnet"] == ["2", "180", "150"]
+
+
+def test_run_without_a_log_is_counted_apart(tmp_path, capsys):
+    make_run(tmp_path / "spec" / "refnet" / "tt", 1000, 1040)
+    (tmp_path / "spec" / "refnet" / "ss_cold").mkdir()
+    (tmp_path / "spec" / "refnet" / "ss_cold" / "run.sp").write_text("x")
+    bench_times.main(tmp_path)
+    out = capsys.readouterr().out
+    assert "refnet" in out and "(1 runs without a log)" in out
