@@ -10,7 +10,8 @@ NETLISTS  = $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 PYTHON   ?= python3
 
-.PHONY: all netlists schematics cosim gates signoff test clean logic-bench logic-reset flow convert-mismatch plots
+.PHONY: all netlists schematics cosim gates signoff test clean logic-bench logic-reset flow convert-mismatch plots \
+        kickback idle crossings
 
 all: netlists cosim gates
 
@@ -82,3 +83,19 @@ convert-mismatch: all
 # Datasheet curves in doc/plots, from the schematic benches at tt
 plots: all
 	$(PYTHON) tools/datasheet_plots.py 700
+
+# ------------------------------------------------------------------------------
+# Runs outside CI, recorded in doc/
+# ------------------------------------------------------------------------------
+
+# Residue and Cf charge around the strobe of s1, code 700 at tt
+kickback: all
+	$(PYTHON) tools/kickback_plot.py 700 1
+
+# One conversion after 1 ms of tracking at ff_hot, about 15 minutes
+idle: all
+	signoff sim signoff/extra/long.toml convert_idle --corner ff_hot --at input_code=700
+
+# Each block's shortest bench at the crossings, into doc/crossings.md
+crossings: all
+	$(PYTHON) tools/crossings.py 4
