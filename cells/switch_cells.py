@@ -211,8 +211,8 @@ def sampler():
     x, y = 1800, 0
     sheet.cap("Cap", CA_SIDE, "SUMP", "bap", x, y, "Ca 1 pF, kT/C")
     sheet.cap("Can", CA_SIDE, "SUMN", "ban", x + 150, y, "Ca 1 pF, kT/C")
-    sheet.cap("Cfp", CA_SIDE, "SUMP", "fp", x + 300, y, "Cf = Ca, unity weight")
-    sheet.cap("Cfn", CA_SIDE, "SUMN", "fn", x + 450, y, "Cf = Ca, unity weight")
+    sheet.cap("Cfp", CA_SIDE, "fp", "OUTN", x + 300, y, "Cf = Ca, unity weight")
+    sheet.cap("Cfn", CA_SIDE, "fn", "OUTP", x + 450, y, "Cf = Ca, unity weight")
     # The zero node is emptied while tracking and then shares its charge with
     # both Ca bottoms, so a zeroed pair sits at half the input's common mode,
     # the reference's 0.45 V, and does not kick the reference outputs at R2.
@@ -239,8 +239,8 @@ def sampler():
         ("crsn", "lvt",      "ban", "REFP", "s_cross", "reference crossed"),
         ("ugp",  "lvt",      "SUMP", "OUTN", "s_ug", "unity gain, min for injection"),
         ("ugn",  "lvt",      "SUMN", "OUTP", "s_ug", "unity gain, min for injection"),
-        ("cfp",  "lvt_n",    "fp", "OUTN", "s_cf", "Cf to output; regular min-length PMOS, fp floats up to 1.5 V"),
-        ("cfn",  "lvt_n",    "fn", "OUTP", "s_cf", "Cf to output; regular min-length PMOS, fn floats up to 1.5 V"),
+        ("cfp",  "lvt",      "fp", "SUMP", "s_cf", "Cf to the summing node, so its charge is signal-free"),
+        ("cfn",  "lvt",      "fn", "SUMN", "s_cf", "Cf to the summing node, so its charge is signal-free"),
     ]
     for name, size, a, b_net, line, why in rows:
         gate(sheet, name, size, a, b_net, gates[line], x, y, why)

@@ -92,6 +92,29 @@ residue, was tried and dropped: the free plate then falls to within 20 mV of
 VSS at full scale, because the summing node's common mode in the integrate
 half sits 0.3 V below the output's, and code 8 converted to 16 at tt.
 
+**Common-mode charge of Ca kept by Cf.** With the zero node, the 0.45 pC per
+side that Ca's bottoms give up at R1 stayed on Cf, and every F2k lifted the
+integrator's outputs to about 1.42 V (see section 4). Cx, 0.25 pF per side
+from each summing node to a node that an inverter steps from VSS to VDD as
+S_IN opens at R1, returns that charge at the same edge. The integrator's
+output common mode then stays within 3 mV of 0.75 V at the end of every half
+period through a conversion (convert, tt, code 1015, schematic), and the
+summing nodes stay at 0.75 V. Cx follows VDD, so 1.7 and 1.9 V leave 25 mV
+of common mode on Cf, which the CMFB removes. The rail margin still fails,
+now on the op-amps' overshoot at R1 (outputs at 1.42 and 0.013 V for a
+settled 1.19 and 0.31 V) and the reference outputs at R3, which belong to
+the op-amp.
+
+**S_cf moved to the summing node.** With the common mode held, the earlier
+objection to S_cf on the summing node is gone, and there its charge no
+longer depends on the residue. Cf's top plate now floats through the
+unity-gain half, and its bottom plate stays on the output. The error that one
+S_cf opening and closing leaves on the held residue, summed over the nine
+steps, fell from +0.811 to -0.019 LSB at ff_hot and from +0.22 to -0.13 LSB
+at tt (convert, code 1015, schematic, read from the residue just before
+R2k+2 and just before R2k+3). The first two steps dominate what is left, and
+they follow the op-amp's settling from the unity-gain half.
+
 ## 4 Op-amp (opamp_fd)
 
 **Dead bias state at power-up.** With the supply ramped under both op-amps
