@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 HD_LIB    = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 XSCHEMRC  = $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
-CELLS     = bias_vt opamp_fd refnet sampler comparator
+CELLS     = bias_vt opamp_fd refnet_drivers refnet_core sampler comparator
 NETLISTS  = $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 PYTHON   ?= python3

@@ -43,8 +43,16 @@ xbias   vdd 0 ib_ref ib_int ib_cmp bias_vt
 rb_int  ib_int 0 1meg
 rb_cmp  ib_cmp 0 1meg
 
+xrefdrv vdd 0 ref_reset b1_vr b1_zero b1_out b2_vr b2_zero b2_out b34_out t23_sum t4_sum
++ ref_reset_gn ref_reset_gp b1_vr_gn b1_vr_gp b1_zero_gn b1_zero_gp
++ b1_out_gn b1_out_gp b2_vr_gn b2_vr_gp b2_zero_gn b2_zero_gp
++ b2_out_gn b2_out_gp b34_out_gn b34_out_gp t23_sum_gn t23_sum_gp
++ t4_sum_gn t4_sum_gp b34_out_inv_gn b34_out_inv_gp t23_sum_inv_gn t23_sum_inv_gp refnet_drivers
 xrefnet vdd 0 ref_sump ref_sumn refp refn vref
-+ ref_reset b1_vr b1_zero b1_out b2_vr b2_zero b2_out b34_out t23_sum t4_sum refnet
++ ref_reset_gn ref_reset_gp b1_vr_gn b1_vr_gp b1_zero_gn b1_zero_gp
++ b1_out_gn b1_out_gp b2_vr_gn b2_vr_gp b2_zero_gn b2_zero_gp
++ b2_out_gn b2_out_gp b34_out_gn b34_out_gp t23_sum_gn t23_sum_gp
++ t4_sum_gn t4_sum_gp b34_out_inv_gn b34_out_inv_gp t23_sum_inv_gn t23_sum_inv_gp refnet_core
 xrefamp vdd 0 ref_sumn ref_sump refp refn ib_ref vref 0 0 ph1 ph2 opamp_fd
 
 * Ca with its crossbar; the input gates see the reference's own common mode.

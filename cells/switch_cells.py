@@ -2,9 +2,9 @@
 # ------------------------------------------------------------------------------
 # switch_cells.py : types out the refnet and sampler schematics
 # ------------------------------------------------------------------------------
-"""Writes cells/refnet.sch and cells/sampler.sch.
+"""Writes cells/refnet_core.sch, cells/refnet_drivers.sch and cells/sampler.sch.
 
-Both cells are regular: transmission gates, one break-before-make driver per
+The cells are regular: transmission gates, one break-before-make driver per
 control line, and cap_mim_m3_1 capacitors. The schematics are generated from
 the tables below and are committed beside this script.
 """
@@ -92,10 +92,11 @@ class Schematic:
 # Building blocks
 # ------------------------------------------------------------------------------
 
-def driver(sheet, line, x, y, invert=False):
+def driver(sheet, line, x, y, invert=False, ports=False):
     """Break-before-make driver: the gates turn off one gate delay after the
     line falls and turn on after the two long-channel inverters' delay.
-    Returns the nets (gate of the NMOS, gate of the PMOS)."""
+    Returns the nets (gate of the NMOS, gate of the PMOS), in capitals where
+    they are ports of the sheet."""
     source = line
     if invert:
         source = f"{line}_inv"
@@ -105,6 +106,8 @@ def driver(sheet, line, x, y, invert=False):
     name = source
     delayed1, delayed2 = f"{name}_d1", f"{name}_d2"
     gate_n, gate_p = f"{name}_gn", f"{name}_gp"
+    if ports:
+        gate_n, gate_p = gate_n.upper(), gate_p.upper()
     middle = f"{name}_nand"
     sheet.mos(f"M{name}_d1p", "p", 0.42, 2.0, delayed1, source, "VDD", "VDD", x, y, "L=2 for on delay")
     sheet.mos(f"M{name}_d1n", "n", 0.42, 2.0, delayed1, source, "VSS", "VSS", x, y + 80, "L=2 for on delay")
@@ -134,25 +137,40 @@ def gate(sheet, name, size, a, b, gates, x, y, why):
 # is the P and N bottoms shorted.
 
 REFNET_LINES = ["ref_reset", "b1_vr", "b1_zero", "b1_out", "b2_vr", "b2_zero", "b2_out", "b34_out", "t23_sum", "t4_sum"]
+REFNET_PINS = ["VDD", "VSS", "SUMP", "SUMN", "OUTP", "OUTN", "VREF"]
 
 
-def refnet():
-    sheet = Schematic("refnet")
-    for kind, net in [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "SUMP"), ("iopin", "SUMN"),
-                      ("iopin", "OUTP"), ("iopin", "OUTN"), ("iopin", "VREF")]:
-        sheet.pin(kind, net)
+def refnet_drivers():
+    """The drivers of refnet's switches; their gate lines are the ports that
+    refnet_core takes."""
+    sheet = Schematic("refnet_drivers")
+    for net in ("VDD", "VSS"):
+        sheet.pin("iopin", net)
     for line in REFNET_LINES:
         sheet.pin("ipin", line.upper())
 
     gates = {}
     for row, line in enumerate(REFNET_LINES):
-        gates[line] = driver(sheet, line.upper(), 0, 200 * row)
-    gates["b34_zero"] = driver(sheet, "B34_OUT", 1600, 0, invert=True)
-    gates["t34"] = driver(sheet, "T23_SUM", 1600, 200, invert=True)
+        gates[line] = driver(sheet, line.upper(), 0, 200 * row, ports=True)
+    gates["b34_zero"] = driver(sheet, "B34_OUT", 1600, 0, invert=True, ports=True)
+    gates["t34"] = driver(sheet, "T23_SUM", 1600, 200, invert=True, ports=True)
+    for pair in gates.values():
+        for net in pair:
+            sheet.pin("opin", net)
+    return sheet.write(), gates
 
-    x0 = 3400
+
+def refnet_core(gates):
+    """C1 to C4 of both sides with every switch: the cell that is drawn."""
+    sheet = Schematic("refnet_core")
+    for net in REFNET_PINS:
+        sheet.pin("iopin", net)
+    for pair in gates.values():
+        for net in pair:
+            sheet.pin("ipin", net)
+
     for column, side in enumerate("PN"):
-        x, y = x0 + 1600 * column, 0
+        x, y = 1600 * column, 0
         plus, other = ("VREF", "N") if side == "P" else ("VSS", "P")
         summing, out = f"SUM{side}", f"OUT{side}"
         b = {k: f"b{k}{side.lower()}" for k in range(1, 5)}
@@ -184,6 +202,11 @@ def refnet():
             gate(sheet, f"{name}{side.lower()}", size, a, b_net, gates[line], x, y, why)
             y += 120
     return sheet.write()
+
+
+def refnet():
+    drivers, gates = refnet_drivers()
+    return drivers, refnet_core(gates)
 
 
 # ------------------------------------------------------------------------------
@@ -241,5 +264,5 @@ def sampler():
 
 
 if __name__ == "__main__":
-    for built in (refnet(), sampler()):
+    for built in (*refnet(), sampler()):
         print(built.relative_to(HERE.parent) if len(sys.argv) < 2 else built)

@@ -21,8 +21,16 @@ xbias VDD VSS ib_ref ib_int ib_cmp bias_vt
 * The op-amp's outputs sit at 0.45 V: VCMA = VREF, VCMB = VCMC = VSS. Each
 * summing node of refnet is the inverting input of its own side.
 
+xrefdrv VDD VSS REF_RESET B1_VR B1_ZERO B1_OUT B2_VR B2_ZERO B2_OUT B34_OUT T23_SUM T4_SUM
++ ref_reset_gn ref_reset_gp b1_vr_gn b1_vr_gp b1_zero_gn b1_zero_gp
++ b1_out_gn b1_out_gp b2_vr_gn b2_vr_gp b2_zero_gn b2_zero_gp
++ b2_out_gn b2_out_gp b34_out_gn b34_out_gp t23_sum_gn t23_sum_gp
++ t4_sum_gn t4_sum_gp b34_out_inv_gn b34_out_inv_gp t23_sum_inv_gn t23_sum_inv_gp refnet_drivers
 xrefnet VDD VSS ref_sump ref_sumn refp refn VREF
-+ REF_RESET B1_VR B1_ZERO B1_OUT B2_VR B2_ZERO B2_OUT B34_OUT T23_SUM T4_SUM refnet
++ ref_reset_gn ref_reset_gp b1_vr_gn b1_vr_gp b1_zero_gn b1_zero_gp
++ b1_out_gn b1_out_gp b2_vr_gn b2_vr_gp b2_zero_gn b2_zero_gp
++ b2_out_gn b2_out_gp b34_out_gn b34_out_gp t23_sum_gn t23_sum_gp
++ t4_sum_gn t4_sum_gp b34_out_inv_gn b34_out_inv_gp t23_sum_inv_gn t23_sum_inv_gp refnet_core
 xrefamp VDD VSS ref_sumn ref_sump refp refn ib_ref VREF VSS VSS PH1 PH2 opamp_fd
 
 * ------------------------------------------------------------------------------

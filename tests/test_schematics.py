@@ -15,7 +15,7 @@ def test_generated_schematics_are_current(tmp_path):
     copy.mkdir()
     shutil.copy(ROOT / "cells" / "switch_cells.py", copy)
     subprocess.run([sys.executable, copy / "switch_cells.py"], check=True)
-    for name in ("refnet", "sampler"):
+    for name in ("refnet_drivers", "refnet_core", "sampler"):
         assert (copy / f"{name}.sch").read_text() == (ROOT / "cells" / f"{name}.sch").read_text(), name
 
 
