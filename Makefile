@@ -9,10 +9,11 @@ CELLS     = bias_vt opamp_fd refnet_drivers refnet_core sampler comparator
 NETLISTS  = $(CELLS:%=build/xschem/%.spice)
 CORNER   ?= tt
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
 
-.PHONY: all netlists schematics cosim gates signoff test clean logic-bench logic-reset flow convert-mismatch plots
+.PHONY: all netlists schematics cosim gates layout signoff test clean logic-bench logic-reset flow convert-mismatch plots
 
-all: netlists cosim gates
+all: netlists cosim gates layout
 
 # ------------------------------------------------------------------------------
 # Schematics and netlists
@@ -27,6 +28,24 @@ build/xschem/%.spice: cells/%.sch
 	@mkdir -p build/xschem $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@
+
+# ------------------------------------------------------------------------------
+# Layout: the drawn reference network core
+# ------------------------------------------------------------------------------
+
+MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/layout/refnet_core.gds
+
+# Magic exits 0 whatever its script did, so the log is checked as well
+build/layout/refnet_core.gds: layout/refnet_core.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/refnet_core.tcl > refnet_core.log 2>&1
+	@grep -q "Total DRC errors found: 0" build/layout/refnet_core.log || { tail -20 build/layout/refnet_core.log; exit 1; }
+	@test -s $@
+
+layout-plot: build/layout/refnet_core.gds
+	$(PYTHON_EXE) layout/plot_layout.py build/layout/refnet_core.gds doc/plots/refnet_core_layout.png
 
 # ------------------------------------------------------------------------------
 # Logic: Verilator library for d_cosim and the gate-level netlist

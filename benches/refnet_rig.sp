@@ -61,8 +61,6 @@ xca vdd 0 vcm vcm refp refn vground vground vground vground
 vcm vcm_src 0 0.9
 rcm vcm_src vcm 1k
 
-cw_ref_sump ref_sump 0 10f
-cw_ref_sumn ref_sumn 0 10f
 cw_refp     refp     0 40f
 cw_refn     refn     0 40f
 

@@ -54,8 +54,6 @@ xcomp VDD VSS int_outn int_outp ib_cmp AZ EQ STROBE COMP comp_outn VALID compara
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-cw_ref_sump ref_sump VSS 10f
-cw_ref_sumn ref_sumn VSS 10f
 cw_refp     refp     VSS 40f
 cw_refn     refn     VSS 40f
 cw_int_sump int_sump VSS 10f

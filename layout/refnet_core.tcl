@@ -1,0 +1,435 @@
+# ------------------------------------------------------------------------------
+# refnet_core.tcl : draws the reference network core in Magic
+# ------------------------------------------------------------------------------
+
+snap internal
+drc off
+load refnet_core
+
+# ------------------------------------------------------------------------------
+# Drawing helpers, in um
+# ------------------------------------------------------------------------------
+
+proc grid {x} { format %.3f [expr {round($x * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y side} {
+    rect $layer [expr {$x - $side / 2}] [expr {$y - $side / 2}] [expr {$x + $side / 2}] [expr {$y + $side / 2}]
+}
+
+# Via cuts with their metal: via1 gets the longer met1 overlap upright, the
+# tracks give met2 its overlap along them
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+
+proc tag {name layer x y} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
+# Bounding box of one layer of a generated cell, in um
+proc extent {cell layer} {
+    load $cell
+    select top cell
+    set whole [box values]
+    select clear
+    box {*}$whole
+    select area $layer
+    set found [select bbox]
+    select clear
+    load refnet_core
+    return [lmap v $found {expr {$v / 200.0}}]
+}
+
+# Generates a device once and returns its cell
+proc device {model args} {
+    set p [sky130::${model}_defaults]
+    foreach {key value} $args { dict set p $key $value }
+    box 0 0 0 0
+    magic::gencell sky130::$model scratch {*}$p
+    set cell [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $cell
+}
+
+proc place {cell x y {turn 0}} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell $turn child 0 0
+}
+
+# ------------------------------------------------------------------------------
+# Devices
+# ------------------------------------------------------------------------------
+# NMOS gates are contacted below the channel and PMOS gates above, so that the
+# source and drain strips run straight between the two rows.
+
+set kinds {
+    n    {sky130_fd_pr__nfet_01v8     0.42 0.15}
+    nlvt {sky130_fd_pr__nfet_01v8_lvt 0.42 0.15}
+    p    {sky130_fd_pr__pfet_01v8     0.84 0.15}
+    plvt {sky130_fd_pr__pfet_01v8_lvt 0.42 0.35}
+}
+foreach {kind spec} $kinds {
+    lassign $spec model w l
+    set contact [expr {[string index $kind 0] eq "n" ? {topc 0 botc 1} : {topc 1 botc 0}}]
+    set cell($kind) [device $model w $w l $l guard 0 {*}$contact]
+    set cut [expr {[string index $kind 0] eq "n" ? "ndiffc" : "pdiffc"}]
+    lassign [extent $cell($kind) $cut] x1 y1 x2 y2
+    set strip($kind) [expr {$x2 - 0.085}]
+    set middle($kind) [expr {($y1 + $y2) / 2}]
+    lassign [extent $cell($kind) polycont] x1 y1 x2 y2
+    set pad($kind) [expr {($y1 + $y2) / 2}]
+}
+
+set cap [device sky130_fd_pr__cap_mim_m3_1 w 15.62 l 15.62]
+lassign [extent $cap metal3] plate_x1 plate_y1 plate_x2 plate_y2
+lassign [extent $cap mimcapcontact] top_x1 top_y1 top_x2 top_y2
+
+# ------------------------------------------------------------------------------
+# Transmission gates, left to right
+# ------------------------------------------------------------------------------
+# P side, the four zero shorts, then the N side mirrored. Each entry: NMOS,
+# PMOS, left net, right net, control line.
+
+proc side {s plus size} {
+    set sum SUM[string toupper $s]
+    set out OUT[string toupper $s]
+    return [list \
+        [list reg $sum $out REF_RESET] \
+        [list $size b1$s $plus B1_VR] \
+        [list reg b1$s $out B1_OUT] \
+        [list $size b2$s $plus B2_VR] \
+        [list reg b2$s $out B2_OUT] \
+        [list reg b3$s $out B34_OUT] \
+        [list reg b4$s $out B34_OUT] \
+        [list reg t2$s $sum T23_SUM] \
+        [list reg t3$s $sum T23_SUM] \
+        [list reg t3$s t4$s T23_SUM_INV] \
+        [list reg t4$s $sum T4_SUM]]
+}
+
+set sizes {reg {n p} lvt {nlvt plvt}}
+set gates [side p VREF lvt]
+foreach k {1 2 3 4} line {B1_ZERO B2_ZERO B34_OUT_INV B34_OUT_INV} {
+    lappend gates [list reg b${k}p b${k}n $line]
+}
+foreach entry [lreverse [side n VSS reg]] {
+    lassign $entry size a b line
+    lappend gates [list $size $b $a $line]
+}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+# From the bottom: NMOS gate lines, NMOS row, substrate tap, the source and
+# drain tracks, well tap, PMOS row, PMOS gate lines, then the array. Every
+# track, every source and drain strap and every wire from the array runs
+# between VSS shields, because a femtofarad between one unit's bottom and
+# another's top, or from an output to its summing node, is 0.2% of a unit.
+
+set pitch       3.6
+set track       0.6
+set unit_x      28.5
+set unit_y      20.0
+set array_mid   [expr {2.5 * $unit_x}]
+set first       [expr {$array_mid - 12.5 * $pitch}]
+set left        [expr {$first - 3.0}]
+set right       [expr {$first + 26 * $pitch}]
+
+set lines {REF_RESET B1_VR B1_ZERO B1_OUT B2_VR B2_ZERO B2_OUT B34_OUT T23_SUM T4_SUM B34_OUT_INV T23_SUM_INV}
+set nets {VREF OUTP OUTN b1p b1n b2p b2n b3p b3n b4p b4n SUMP SUMN t2p t2n t3p t3n t4p t4n}
+
+set index 0
+foreach line $lines {
+    set y_gn($line) [expr {$index * $track}]
+    incr index
+}
+set y_n 8.4
+
+set y 11.0
+set shields [list $y]
+foreach net $nets {
+    set y [expr {$y + $track}]
+    set y_net($net) $y
+    set users($net) {}
+    set y [expr {$y + $track}]
+    lappend shields $y
+}
+set y_net(VSS) [lindex $shields 0]
+set users(VSS) {}
+set y_top $y
+
+set y_ntap [expr {$y_top + 1.45}]
+set y_p    [expr {$y_top + 3.2}]
+set index 0
+foreach line $lines {
+    set y_gp($line) [expr {$y_top + 5.4 + $index * $track}]
+    incr index
+}
+set ring_y1 [expr {$y_top + 14.5}]
+
+# Tracks are drawn last, from their users
+proc use {net x} {
+    global users
+    lappend users($net) $x
+}
+
+proc strap_shield {x} {
+    global y_n y_p shields
+    rect metal1 [expr {$x - 0.115}] [expr {$y_n + 0.6}] [expr {$x + 0.115}] [expr {$y_p - 0.6}]
+    foreach y $shields { via1 $x $y }
+}
+
+# ------------------------------------------------------------------------------
+# Switch rows
+# ------------------------------------------------------------------------------
+
+set column 0
+foreach entry $gates {
+    lassign $entry size a b line
+    lassign [dict get $sizes $size] nkind pkind
+    set x [expr {$first + $column * $pitch}]
+
+    place $cell($nkind) $x [expr {$y_n - $middle($nkind)}]
+    place $cell($pkind) $x [expr {$y_p - $middle($pkind)}]
+
+    # Source and drain straps from the NMOS up to the PMOS, 0.9 um out from
+    # the gate, with shields between them and between columns
+    foreach net [list $a $b] sign {-1 1} {
+        set xs [expr {$x + $sign * 0.9}]
+        set xn [expr {$x + $sign * $strip($nkind)}]
+        set xp [expr {$x + $sign * $strip($pkind)}]
+        rect metal1 [expr {min($xs, $xn) - 0.115}] [expr {$y_n - 0.115}] [expr {max($xs, $xn) + 0.115}] [expr {$y_n + 0.115}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y_n - 0.115}] [expr {$xs + 0.115}] [expr {$y_p + 0.115}]
+        rect metal1 [expr {min($xs, $xp) - 0.115}] [expr {$y_p - 0.115}] [expr {max($xs, $xp) + 0.115}] [expr {$y_p + 0.115}]
+        via1 $xs $y_net($net)
+        use $net $xs
+    }
+    foreach xs [list $x [expr {$x + 0.5 * $pitch}]] { strap_shield $xs }
+    if {$column == 0} { strap_shield [expr {$x - 0.5 * $pitch}] }
+
+    # Gates down to the NMOS lines and up to the PMOS lines
+    set gn [expr {$y_n - $middle($nkind) + $pad($nkind)}]
+    rect metal1 [expr {$x - 0.13}] [expr {$y_gn($line) - 0.16}] [expr {$x + 0.13}] $gn
+    via1 $x $y_gn($line)
+    lappend gate_users(${line}_GN) $x
+    set gp [expr {$y_p - $middle($pkind) + $pad($pkind)}]
+    rect metal1 [expr {$x - 0.13}] $gp [expr {$x + 0.13}] [expr {$y_gp($line) + 0.16}]
+    via1 $x $y_gp($line)
+    lappend gate_users(${line}_GP) $x
+    incr column
+}
+
+# ------------------------------------------------------------------------------
+# Body ties
+# ------------------------------------------------------------------------------
+
+rect psd $left 9.45 $right 10.15
+rect locali $left 9.5 $right 10.1
+rect nwell [expr {$left - 1.0}] [expr {$y_ntap - 0.85}] [expr {$right + 1.0}] [expr {$y_p + 1.4}]
+rect nsd $left [expr {$y_ntap - 0.35}] $right [expr {$y_ntap + 0.35}]
+rect locali $left [expr {$y_ntap - 0.3}] $right [expr {$y_ntap + 0.3}]
+for {set x [expr {$left + 0.5}]} {$x < $right} {set x [expr {$x + 1.25}]} {
+    square psc $x 9.8 0.17
+    square nsc $x $y_ntap 0.17
+}
+
+# The tap and every shield track on one met1 strap; VDD labelled on the tap
+square mcon $left 9.8 0.17
+rect metal1 [expr {$left - 0.15}] 9.65 [expr {$left + 0.15}] [expr {$y_top + 0.16}]
+foreach y $shields { via1 $left $y }
+square mcon $left $y_ntap 0.17
+rect metal1 [expr {$left - 0.3}] [expr {$y_ntap - 0.3}] [expr {$left + 0.3}] [expr {$y_ntap + 0.3}]
+tag VDD metal1 $left $y_ntap
+
+# ------------------------------------------------------------------------------
+# Capacitor array
+# ------------------------------------------------------------------------------
+# Six by four units: C1 to C4 of each side in the middle two rows, dummies
+# around them. The N side is the P side turned through 180 degrees about the
+# array's centre, so every Ck of P and its Ck of N share one centroid.
+
+set array [lreverse {
+    {d   d   d   d   d   d}
+    {d   1p  2p  4n  3n  d}
+    {d   3p  4p  2n  1n  d}
+    {d   d   d   d   d   d}
+}]
+set ring_gap 2.4
+set array_y  [expr {$ring_y1 + $ring_gap - $plate_y1}]
+set y_row1   [expr {$array_y + $unit_y}]
+set y_row2   [expr {$array_y + 2 * $unit_y}]
+
+# Places in the gap beside a column of units, from its plate edge: the lower
+# unit's bottom and top, then the upper unit's, two shields apart. A single
+# shield left 0.1 to 0.2 fF between neighbours along the 40 um run, enough
+# to move Vr/2 by 0.1 LSB where a floating top moves with its bottom.
+set wire_at   {b1 2.2 t1 4.3 b2 6.4 t2 8.5}
+set shield_at {}
+foreach place {1.5 2.9 3.6 5.0 5.7 7.1 7.8 9.2} {
+    set top [expr {$place < 2 ? $y_row1 - 4.7 : ($place < 7 ? $y_row2 - 4.7 : $y_row2 + 4.7)}]
+    lappend shield_at $place $top
+}
+
+# A unit's bottom plate leaves on met3 below its middle, its top plate on met4
+# above it; both wires run down on met3 to their tracks
+proc unit_wires {row x y turn k s} {
+    global plate_x1 top_x1 y_net wire_at
+    set sign [expr {$turn ? 1 : -1}]
+    set edge [expr {$x - $sign * $plate_x1}]
+    set inner [expr {$x - $sign * $top_x1}]
+    set bottom_x [expr {$edge + $sign * [dict get $wire_at b$row]}]
+    set top_x [expr {$edge + $sign * [dict get $wire_at t$row]}]
+    set bottom b$k$s
+    set top [expr {$k == 1 ? "SUM[string toupper $s]" : "t$k$s"}]
+
+    rect metal3 [expr {min($edge - $sign * 0.3, $bottom_x + $sign * 0.2)}] [expr {$y - 4.3}] \
+        [expr {max($edge - $sign * 0.3, $bottom_x + $sign * 0.2)}] [expr {$y - 3.7}]
+    rect metal3 [expr {$bottom_x - 0.2}] [expr {$y_net($bottom) - 0.2}] [expr {$bottom_x + 0.2}] [expr {$y - 3.7}]
+    square via2 $bottom_x $y_net($bottom) 0.28
+    use $bottom $bottom_x
+
+    rect metal4 [expr {min($inner - $sign * 0.3, $top_x + $sign * 0.2)}] [expr {$y + 3.7}] \
+        [expr {max($inner - $sign * 0.3, $top_x + $sign * 0.2)}] [expr {$y + 4.3}]
+    square via3 $top_x [expr {$y + 4.0}] 0.32
+    rect metal3 [expr {$top_x - 0.2}] [expr {$y_net($top) - 0.2}] [expr {$top_x + 0.2}] [expr {$y + 4.3}]
+    square via2 $top_x $y_net($top) 0.28
+    use $top $top_x
+}
+
+proc gap_shields {x turn} {
+    global plate_x1 shield_at ring_y1 y_net
+    set sign [expr {$turn ? 1 : -1}]
+    set edge [expr {$x - $sign * $plate_x1}]
+    foreach {place top} $shield_at {
+        set xs [expr {$edge + $sign * $place}]
+        rect metal3 [expr {$xs - 0.2}] [expr {$y_net(VSS) - 0.5}] [expr {$xs + 0.2}] $top
+        square via2 $xs $ring_y1 0.28
+    }
+}
+
+# Dummies: top and bottom plates joined outside the unit, then to the VSS ring
+proc dummy_tie {x y turn dx dy} {
+    global plate_x2 plate_y2 top_x1 top_x2 top_y2 ring_gap
+    set centre [expr {$turn ? -($top_x1 + $top_x2) / 2 : ($top_x1 + $top_x2) / 2}]
+    if {$dy != 0} {
+        set xs [expr {$x + $centre}]
+        set edge [expr {$y + $dy * $plate_y2}]
+        set via [expr {$edge + $dy * 1.2}]
+        set ring [expr {$edge + $dy * $ring_gap}]
+        rect metal3 [expr {$xs - 0.4}] [expr {min($edge - $dy * 0.3, $ring + $dy * 0.4)}] \
+            [expr {$xs + 0.4}] [expr {max($edge - $dy * 0.3, $ring + $dy * 0.4)}]
+        rect metal4 [expr {$xs - 0.3}] [expr {min($y + $dy * ($top_y2 - 0.3), $via + $dy * 0.3)}] \
+            [expr {$xs + 0.3}] [expr {max($y + $dy * ($top_y2 - 0.3), $via + $dy * 0.3)}]
+        square via3 $xs $via 0.32
+        square via2 $xs $ring 0.28
+    } else {
+        set edge [expr {$x + $dx * $plate_x2}]
+        set inner [expr {$x - $dx * $top_x1}]
+        set via [expr {$edge + $dx * 1.2}]
+        set ring [expr {$edge + $dx * $ring_gap}]
+        rect metal3 [expr {min($edge - $dx * 0.3, $ring + $dx * 0.4)}] [expr {$y - 0.4}] \
+            [expr {max($edge - $dx * 0.3, $ring + $dx * 0.4)}] [expr {$y + 0.4}]
+        rect metal4 [expr {min($inner - $dx * 0.3, $via + $dx * 0.3)}] [expr {$y - 0.3}] \
+            [expr {max($inner - $dx * 0.3, $via + $dx * 0.3)}] [expr {$y + 0.3}]
+        square via3 $via $y 0.32
+        square via2 $ring $y 0.28
+    }
+}
+
+set ring_x1 [expr {$plate_x1 - $ring_gap}]
+set ring_x2 [expr {5 * $unit_x + $plate_x2 + $ring_gap}]
+set ring_y2 [expr {$array_y + 3 * $unit_y + $plate_y2 + $ring_gap}]
+
+foreach units $array row {0 1 2 3} {
+    foreach unit $units column {0 1 2 3 4 5} {
+        set x [expr {$column * $unit_x}]
+        set y [expr {$array_y + $row * $unit_y}]
+        set turn [expr {$column >= 3 ? 180 : 0}]
+        place $cap $x $y $turn
+        if {$unit ne "d"} {
+            unit_wires $row $x $y $turn [string index $unit 0] [string index $unit 1]
+            if {$row == 1} { gap_shields $x $turn }
+        } elseif {$row == 0} {
+            dummy_tie $x $y $turn 0 -1
+        } elseif {$row == 3} {
+            dummy_tie $x $y $turn 0 1
+        } else {
+            dummy_tie $x $y $turn [expr {$column == 0 ? -1 : 1}] 0
+        }
+    }
+}
+
+# Shields between rows, over each column: met3 and met4 strips on a met2
+# line that ends on the ring
+for {set row 0} {$row < 3} {incr row} {
+    set y [expr {$array_y + ($row + 0.5) * $unit_y}]
+    rect metal2 $ring_x1 [expr {$y - 0.3}] $ring_x2 [expr {$y + 0.3}]
+    for {set column 0} {$column < 6} {incr column} {
+        set x [expr {$column * $unit_x}]
+        rect metal3 [expr {$x + $plate_x1}] [expr {$y - 0.2}] [expr {$x + $plate_x2}] [expr {$y + 0.2}]
+        rect metal4 [expr {$x + $plate_x1}] [expr {$y - 0.2}] [expr {$x + $plate_x2}] [expr {$y + 0.2}]
+        square via2 [expr {$x - 4.0}] $y 0.28
+        square via3 [expr {$x + 4.0}] $y 0.32
+    }
+}
+
+# VSS ring on met2 around the array, down to the VSS track at the centre
+rect metal2 [expr {$ring_x1 - 0.3}] [expr {$ring_y1 - 0.3}] [expr {$ring_x2 + 0.3}] [expr {$ring_y1 + 0.3}]
+rect metal2 [expr {$ring_x1 - 0.3}] [expr {$ring_y2 - 0.3}] [expr {$ring_x2 + 0.3}] [expr {$ring_y2 + 0.3}]
+rect metal2 [expr {$ring_x1 - 0.3}] [expr {$ring_y1 - 0.3}] [expr {$ring_x1 + 0.3}] [expr {$ring_y2 + 0.3}]
+rect metal2 [expr {$ring_x2 - 0.3}] [expr {$ring_y1 - 0.3}] [expr {$ring_x2 + 0.3}] [expr {$ring_y2 + 0.3}]
+rect metal3 [expr {$array_mid - 0.2}] [expr {$y_net(VSS) - 0.2}] [expr {$array_mid + 0.2}] [expr {$ring_y1 + 0.2}]
+square via2 $array_mid $ring_y1 0.28
+square via2 $array_mid $y_net(VSS) 0.28
+use VSS $array_mid
+
+# ------------------------------------------------------------------------------
+# Tracks and port labels
+# ------------------------------------------------------------------------------
+
+set span {}
+foreach net [concat VSS $nets] { lappend span {*}$users($net) }
+set span_x1 [expr {min($left, [tcl::mathfunc::min {*}$span]) - 0.4}]
+set span_x2 [expr {[tcl::mathfunc::max {*}$span] + 0.4}]
+foreach y $shields {
+    rect metal2 $span_x1 [expr {$y - 0.15}] $span_x2 [expr {$y + 0.15}]
+}
+tag VSS metal2 [expr {$span_x1 + 0.2}] $y_net(VSS)
+
+# Every track spans the whole block. C3 and C4 tops then carry equal
+# parasitics, which matters while they split their charge, and each strap
+# crosses the same tracks of P as of N, so the crossings cancel between sides.
+set track_x1 [expr {[tcl::mathfunc::min {*}$span] - 0.4}]
+foreach net $nets {
+    rect metal2 $track_x1 [expr {$y_net($net) - 0.15}] $span_x2 [expr {$y_net($net) + 0.15}]
+    if {[string is upper $net]} { tag $net metal2 [expr {$track_x1 + 0.2}] $y_net($net) }
+}
+foreach line $lines {
+    foreach end {GN GP} {
+        set y [expr {$end eq "GN" ? $y_gn($line) : $y_gp($line)}]
+        set x1 [expr {[tcl::mathfunc::min {*}$gate_users(${line}_$end)] - 0.4}]
+        set x2 [expr {[tcl::mathfunc::max {*}$gate_users(${line}_$end)] + 0.4}]
+        rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
+        tag ${line}_$end metal2 [expr {$x1 + 0.2}] $y
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+drc on
+drc check
+drc catchup
+drc count total
+gds write refnet_core.gds
+quit -noprompt
