@@ -392,6 +392,60 @@ square via2 $array_mid $y_net(VSS) 0.28
 use VSS $array_mid
 
 # ------------------------------------------------------------------------------
+# Cross couplings
+# ------------------------------------------------------------------------------
+# Every switch between a top plate and a summing node, and the reset, couples
+# its own two nets by about 0.22 fF through its source and drain metal. That
+# differential coupling moved Vr/4 and Vr/8 by -0.11 LSB. A met1 plate of each
+# such net under a met2 plate of the other side's partner cancels it: the P
+# net's pair beside the block on the left, the mirror pair on the right.
+# Plate heights are from the extraction.
+
+set cancel {
+    OUTP SUMN 0.55
+    t2p  SUMN 0.15
+    t3p  SUMN 0.35
+    t4p  SUMN 0.5
+    t3p  t4n  0.7
+}
+set slot 0
+foreach {first_net second_net height} $cancel {
+    foreach side {left right} {
+        set x [expr {$ring_x1 + 2.0 + $slot * 3.6}]
+        set pair [list $first_net $second_net]
+        set step 1.2
+        if {$side eq "right"} {
+            set x [expr {2 * $array_mid - $x}]
+            set pair [lmap net $pair {string map {p n n p P N N P} $net}]
+            set step -1.2
+        }
+        lassign $pair lower upper
+        set xu [expr {$x + $step}]
+        set plate_y [expr {$y_top + 1.2}]
+
+        # Lower plate's net on met1 straight up; upper's on met1 to above the
+        # tracks, then met2; a shield strap between them across the tracks
+        rect metal1 [expr {$x - 0.115}] [expr {$y_net($lower) - 0.16}] [expr {$x + 0.115}] $plate_y
+        via1 $x $y_net($lower)
+        rect metal1 [expr {$xu - 0.115}] [expr {$y_net($upper) - 0.16}] [expr {$xu + 0.115}] [expr {$y_top + 0.76}]
+        via1 $xu $y_net($upper)
+        via1 $xu [expr {$y_top + 0.6}]
+        rect metal2 [expr {$xu - 0.15}] [expr {$y_top + 0.3}] [expr {$xu + 0.15}] [expr {$plate_y + 0.5}]
+        set xs [expr {$x + $step / 2}]
+        rect metal1 [expr {$xs - 0.115}] [expr {$y_net(VSS) - 0.16}] [expr {$xs + 0.115}] [expr {$y_top + 0.16}]
+        foreach y $shields { via1 $xs $y }
+        use $lower $x
+        use $upper $xu
+
+        set x1 [expr {min($x, $xu) - 0.5}]
+        set x2 [expr {max($x, $xu) + 0.5}]
+        rect metal1 $x1 $plate_y $x2 [expr {$plate_y + $height}]
+        rect metal2 $x1 $plate_y $x2 [expr {$plate_y + $height}]
+    }
+    incr slot
+}
+
+# ------------------------------------------------------------------------------
 # Tracks and port labels
 # ------------------------------------------------------------------------------
 
