@@ -95,8 +95,8 @@ lassign [extent $cap mimcapcontact] top_x1 top_y1 top_x2 top_y2
 # ------------------------------------------------------------------------------
 # Transmission gates, left to right
 # ------------------------------------------------------------------------------
-# P side, the four zero shorts, then the N side mirrored. Each entry: NMOS,
-# PMOS, left net, right net, control line.
+# P side, the four zero shorts, then the N side mirrored. Each entry: device
+# sizes, left net, right net, control line.
 
 proc side {s plus size} {
     set sum SUM[string toupper $s]

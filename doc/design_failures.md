@@ -194,3 +194,46 @@ their top switches, and the charge that they lose differs from draw to
 draw. A 5 ns step cap gives the same error, so the cause is in the circuit.
 Not fixed yet: the op-amp's common-mode loop at unity gain needs work, and
 rows reference_quarter and reference_eighth are listed as pending.
+
+## 8 Reference network layout (refnet_core)
+
+**Reset switch straps as a feedback capacitor.** In the first drawing the
+source and drain straps of each transmission gate ran side by side, 0.21 um
+apart, through 27 um of tracks. The reset switch alone put 3.1 fF between
+OUTP and SUMP, an extra feedback capacitor, and refnet at tt over 8 draws gave
+Vr/2 from -1.16 to -1.04 LSB (extracted). The straps now sit 0.9 um either side
+of the gate with a VSS shield between them and between columns, and every
+track runs between VSS shield tracks; OUTP to SUMP fell to 0.44 fF.
+
+**C3 and C4 tops with unequal loads.** With each track only as long as its
+users, t3p carried 30.7 fF and t4p 25.7 fF to VSS. C3 and C4 split their
+charge while both tops float, so the tops must match. Every track now spans
+the whole block, and the P and N tracks alternate, so that each strap and each
+riser crosses the same tracks of both sides and the crossings cancel between
+them. t3p and t4p now differ by less than 0.5 fF.
+
+**A floating top beside a summing-node wire.** Putting the two tops of a gap
+next to each other, to keep bottoms away from floating tops, set t4 beside t2
+with one shield between; t4 moves with its bottom while t2 is on the summing
+node. Without mismatch at tt, Vr/2 went from -0.017 to -0.125 LSB (refnet,
+extracted). The gap order is back to bottom, top, bottom, top, with two shields
+between neighbours (Vr/2 -0.033 LSB).
+
+**Source-drain metal of the switches.** Each transmission gate couples its own
+two nets by about 0.22 fF through the metal and local interconnect over its
+contacts. Placing 0.45 fF across the four top switches of each side of the
+schematic moved Vr/4 and Vr/8 by -0.112 and -0.110 LSB at tt without mismatch,
+as much as the extraction did (-0.110 and -0.116). A met1 plate of each net
+under a met2 plate of the other side's partner (OUTP and SUMN, t2p, t3p and
+t4p with SUMN, t3p with t4n, and their mirrors) now cancels the differential
+coupling to within 0.03 fF, and refnet without mismatch at tt gives +0.018,
+-0.002 and -0.019 LSB for Vr/2, Vr/4 and Vr/8 (schematic: +0.000, +0.003,
++0.005).
+
+**MIM spacing to other metal3.** Magic's rule capm.11 keeps unrelated metal3
+1.34 um from every capm, so the gaps between units had to widen before any
+wire could pass beside a unit.
+
+**Magic exits 0 after a script error.** A Tcl error ends the script but not
+with a failing status, so make layout also requires the DRC count line in the
+log, which only a complete run prints.
