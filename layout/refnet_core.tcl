@@ -134,9 +134,9 @@ foreach entry [lreverse [side n VSS reg]] {
 # between VSS shields, because a femtofarad between one unit's bottom and
 # another's top, or from an output to its summing node, is 0.2% of a unit.
 
-set pitch       3.6
+set pitch       3.5
 set track       0.6
-set unit_x      28.5
+set unit_x      34.12
 set unit_y      20.0
 set array_mid   [expr {2.5 * $unit_x}]
 set first       [expr {$array_mid - 12.5 * $pitch}]
@@ -270,11 +270,15 @@ set y_row2   [expr {$array_y + 2 * $unit_y}]
 # Places in the gap beside a column of units, from its plate edge: the lower
 # unit's bottom and top, then the upper unit's, two shields apart. A single
 # shield left 0.1 to 0.2 fF between neighbours along the 40 um run, enough
-# to move Vr/2 by 0.1 LSB where a floating top moves with its bottom.
-set wire_at   {b1 2.2 t1 4.3 b2 6.4 t2 8.5}
+# to move Vr/2 by 0.1 LSB where a floating top moves with its bottom. The
+# wires are one switch pitch apart, and unit_x puts those that cross the
+# switch block over the shields between columns, away from the gate lines:
+# a gate line under a P wire but not under its N mirror kicked that top
+# alone (0.04 fF from B34_OUT_GP to t4p).
+set wire_at   {b1 2.2 t1 5.7 b2 9.2 t2 12.7}
 set shield_at {}
-foreach place {1.5 2.9 3.6 5.0 5.7 7.1 7.8 9.2} {
-    set top [expr {$place < 2 ? $y_row1 - 4.7 : ($place < 7 ? $y_row2 - 4.7 : $y_row2 + 4.7)}]
+foreach place {1.5 2.9 5.0 6.4 8.5 9.9 12.0 13.4} {
+    set top [expr {$place < 2 ? $y_row1 - 4.7 : ($place < 9.5 ? $y_row2 - 4.7 : $y_row2 + 4.7)}]
     lappend shield_at $place $top
 }
 
@@ -466,11 +470,17 @@ foreach net $nets {
     rect metal2 $track_x1 [expr {$y_net($net) - 0.15}] $span_x2 [expr {$y_net($net) + 0.15}]
     if {[string is upper $net]} { tag $net metal2 [expr {$track_x1 + 0.2}] $y_net($net) }
 }
+# The PMOS gate lines span the block as well, so that every wire from the
+# array crosses every one of them, P and N alike.
 foreach line $lines {
     foreach end {GN GP} {
-        set y [expr {$end eq "GN" ? $y_gn($line) : $y_gp($line)}]
-        set x1 [expr {[tcl::mathfunc::min {*}$gate_users(${line}_$end)] - 0.4}]
-        set x2 [expr {[tcl::mathfunc::max {*}$gate_users(${line}_$end)] + 0.4}]
+        if {$end eq "GN"} {
+            set y $y_gn($line)
+            set x1 [expr {[tcl::mathfunc::min {*}$gate_users(${line}_GN)] - 0.4}]
+            set x2 [expr {[tcl::mathfunc::max {*}$gate_users(${line}_GN)] + 0.4}]
+        } else {
+            lassign [list $y_gp($line) $track_x1 $span_x2] y x1 x2
+        }
         rect metal2 $x1 [expr {$y - 0.15}] $x2 [expr {$y + 0.15}]
         tag ${line}_$end metal2 [expr {$x1 + 0.2}] $y
     }
