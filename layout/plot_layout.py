@@ -10,7 +10,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH, HEIGHT = 900, 760
+WIDTH, HEIGHT = 960, 500
 LIMIT_BYTES = 200_000
 
 # Layers shown, by GDS layer/datatype: wells, diffusion, poly, li, met1 to

@@ -96,23 +96,25 @@ lassign [extent $cap mimcapcontact] top_x1 top_y1 top_x2 top_y2
 # Transmission gates, left to right
 # ------------------------------------------------------------------------------
 # P side, the four zero shorts, then the N side mirrored. Each entry: device
-# sizes, left net, right net, control line.
+# sizes, left net, right net, control line. The top plate switches sit
+# outermost, so that no zero short, which joins a P and an N bottom, has a
+# summing-node strap on one side only.
 
 proc side {s plus size} {
     set sum SUM[string toupper $s]
     set out OUT[string toupper $s]
     return [list \
+        [list reg t4$s $sum T4_SUM] \
+        [list reg t3$s t4$s T23_SUM_INV] \
+        [list reg t3$s $sum T23_SUM] \
+        [list reg t2$s $sum T23_SUM] \
         [list reg $sum $out REF_RESET] \
         [list $size b1$s $plus B1_VR] \
         [list reg b1$s $out B1_OUT] \
         [list $size b2$s $plus B2_VR] \
         [list reg b2$s $out B2_OUT] \
         [list reg b3$s $out B34_OUT] \
-        [list reg b4$s $out B34_OUT] \
-        [list reg t2$s $sum T23_SUM] \
-        [list reg t3$s $sum T23_SUM] \
-        [list reg t3$s t4$s T23_SUM_INV] \
-        [list reg t4$s $sum T4_SUM]]
+        [list reg b4$s $out B34_OUT]]
 }
 
 set sizes {reg {n p} lvt {nlvt plvt}}
@@ -136,9 +138,9 @@ foreach entry [lreverse [side n VSS reg]] {
 
 set pitch       3.5
 set track       0.6
-set unit_x      34.12
+set unit_x      28.0
 set unit_y      20.0
-set array_mid   [expr {2.5 * $unit_x}]
+set array_mid   [expr {4.5 * $unit_x}]
 set first       [expr {$array_mid - 12.5 * $pitch}]
 set left        [expr {$first - 3.0}]
 set right       [expr {$first + 26 * $pitch}]
@@ -252,45 +254,40 @@ tag VDD metal1 $left $y_ntap
 # ------------------------------------------------------------------------------
 # Capacitor array
 # ------------------------------------------------------------------------------
-# Six by four units: C1 to C4 of each side in the middle two rows, dummies
-# around them. The N side is the P side turned through 180 degrees about the
-# array's centre, so every Ck of P and its Ck of N share one centroid.
+# Ten by three units: C1 to C4 of both sides in the middle row, dummies around
+# them. The N side mirrors the P side about the array's centre line, so every
+# Ck of P and its Ck of N share one centroid, and every P wire has its N
+# mirror. A first array of two active rows, N turned through 180 degrees,
+# gave the P and N tops wires of unequal length; the summing nodes then
+# differed by 6 fF to VSS, and refnet_zero at tt without mismatch left
+# -150 uV in every reference.
 
 set array [lreverse {
-    {d   d   d   d   d   d}
-    {d   1p  2p  4n  3n  d}
-    {d   3p  4p  2n  1n  d}
-    {d   d   d   d   d   d}
+    {d   d   d   d   d   d   d   d   d   d}
+    {d   4p  3p  2p  1p  1n  2n  3n  4n  d}
+    {d   d   d   d   d   d   d   d   d   d}
 }]
+set columns  10
 set ring_gap 2.4
 set array_y  [expr {$ring_y1 + $ring_gap - $plate_y1}]
 set y_row1   [expr {$array_y + $unit_y}]
-set y_row2   [expr {$array_y + 2 * $unit_y}]
 
-# Places in the gap beside a column of units, from its plate edge: the lower
-# unit's bottom and top, then the upper unit's, two shields apart. A single
-# shield left 0.1 to 0.2 fF between neighbours along the 40 um run, enough
-# to move Vr/2 by 0.1 LSB where a floating top moves with its bottom. The
-# wires are one switch pitch apart, and unit_x puts those that cross the
-# switch block over the shields between columns, away from the gate lines:
-# a gate line under a P wire but not under its N mirror kicked that top
-# alone (0.04 fF from B34_OUT_GP to t4p).
-set wire_at   {b1 2.2 t1 5.7 b2 9.2 t2 12.7}
-set shield_at {}
-foreach place {1.5 2.9 5.0 6.4 8.5 9.9 12.0 13.4} {
-    set top [expr {$place < 2 ? $y_row1 - 4.7 : ($place < 9.5 ? $y_row2 - 4.7 : $y_row2 + 4.7)}]
-    lappend shield_at $place $top
-}
+# Places in the gap beside a unit, from its plate edge: its bottom, then its
+# top, two shields apart. unit_x and the bottom's place put every wire over a
+# shield between switch columns, away from the gate lines: a gate line under a
+# P wire but not under its N mirror kicks that top alone.
+set wire_at   {b 1.76 t 5.26}
+set shield_at {2.46 4.56 5.96 6.66}
 
 # A unit's bottom plate leaves on met3 below its middle, its top plate on met4
-# above it; both wires run down on met3 to their tracks
-proc unit_wires {row x y turn k s} {
-    global plate_x1 top_x1 y_net wire_at
+# above it; both wires run down on met3 to their tracks, between shields
+proc unit_wires {x y turn k s} {
+    global plate_x1 top_x1 y_net wire_at shield_at ring_y1
     set sign [expr {$turn ? 1 : -1}]
     set edge [expr {$x - $sign * $plate_x1}]
     set inner [expr {$x - $sign * $top_x1}]
-    set bottom_x [expr {$edge + $sign * [dict get $wire_at b$row]}]
-    set top_x [expr {$edge + $sign * [dict get $wire_at t$row]}]
+    set bottom_x [expr {$edge + $sign * [dict get $wire_at b]}]
+    set top_x [expr {$edge + $sign * [dict get $wire_at t]}]
     set bottom b$k$s
     set top [expr {$k == 1 ? "SUM[string toupper $s]" : "t$k$s"}]
 
@@ -306,15 +303,10 @@ proc unit_wires {row x y turn k s} {
     rect metal3 [expr {$top_x - 0.2}] [expr {$y_net($top) - 0.2}] [expr {$top_x + 0.2}] [expr {$y + 4.3}]
     square via2 $top_x $y_net($top) 0.28
     use $top $top_x
-}
 
-proc gap_shields {x turn} {
-    global plate_x1 shield_at ring_y1 y_net
-    set sign [expr {$turn ? 1 : -1}]
-    set edge [expr {$x - $sign * $plate_x1}]
-    foreach {place top} $shield_at {
+    foreach place $shield_at {
         set xs [expr {$edge + $sign * $place}]
-        rect metal3 [expr {$xs - 0.2}] [expr {$y_net(VSS) - 0.5}] [expr {$xs + 0.2}] $top
+        rect metal3 [expr {$xs - 0.2}] [expr {$y_net(VSS) - 0.5}] [expr {$xs + 0.2}] [expr {$y + 4.7}]
         square via2 $xs $ring_y1 0.28
     }
 }
@@ -349,34 +341,37 @@ proc dummy_tie {x y turn dx dy} {
 }
 
 set ring_x1 [expr {$plate_x1 - $ring_gap}]
-set ring_x2 [expr {5 * $unit_x + $plate_x2 + $ring_gap}]
-set ring_y2 [expr {$array_y + 3 * $unit_y + $plate_y2 + $ring_gap}]
+set ring_x2 [expr {($columns - 1) * $unit_x + $plate_x2 + $ring_gap}]
+set ring_y2 [expr {$array_y + 2 * $unit_y + $plate_y2 + $ring_gap}]
 
-foreach units $array row {0 1 2 3} {
-    foreach unit $units column {0 1 2 3 4 5} {
+set row 0
+foreach units $array {
+    set column 0
+    foreach unit $units {
         set x [expr {$column * $unit_x}]
         set y [expr {$array_y + $row * $unit_y}]
-        set turn [expr {$column >= 3 ? 180 : 0}]
+        set turn [expr {$column >= $columns / 2 ? 180 : 0}]
         place $cap $x $y $turn
         if {$unit ne "d"} {
-            unit_wires $row $x $y $turn [string index $unit 0] [string index $unit 1]
-            if {$row == 1} { gap_shields $x $turn }
+            unit_wires $x $y $turn [string index $unit 0] [string index $unit 1]
         } elseif {$row == 0} {
             dummy_tie $x $y $turn 0 -1
-        } elseif {$row == 3} {
+        } elseif {$row == 2} {
             dummy_tie $x $y $turn 0 1
         } else {
             dummy_tie $x $y $turn [expr {$column == 0 ? -1 : 1}] 0
         }
+        incr column
     }
+    incr row
 }
 
 # Shields between rows, over each column: met3 and met4 strips on a met2
 # line that ends on the ring
-for {set row 0} {$row < 3} {incr row} {
+for {set row 0} {$row < 2} {incr row} {
     set y [expr {$array_y + ($row + 0.5) * $unit_y}]
     rect metal2 $ring_x1 [expr {$y - 0.3}] $ring_x2 [expr {$y + 0.3}]
-    for {set column 0} {$column < 6} {incr column} {
+    for {set column 0} {$column < $columns} {incr column} {
         set x [expr {$column * $unit_x}]
         rect metal3 [expr {$x + $plate_x1}] [expr {$y - 0.2}] [expr {$x + $plate_x2}] [expr {$y + 0.2}]
         rect metal4 [expr {$x + $plate_x1}] [expr {$y - 0.2}] [expr {$x + $plate_x2}] [expr {$y + 0.2}]
@@ -406,11 +401,11 @@ use VSS $array_mid
 # Plate heights are from the extraction.
 
 set cancel {
-    OUTP SUMN 0.55
-    t2p  SUMN 0.15
-    t3p  SUMN 0.35
+    OUTP SUMN 0.6
+    t2p  SUMN 0.3
+    t3p  SUMN 0.17
     t4p  SUMN 0.5
-    t3p  t4n  0.7
+    t3p  t4n  0.9
 }
 set slot 0
 foreach {first_net second_net height} $cancel {
@@ -457,17 +452,24 @@ set span {}
 foreach net [concat VSS $nets] { lappend span {*}$users($net) }
 set span_x1 [expr {min($left, [tcl::mathfunc::min {*}$span]) - 0.4}]
 set span_x2 [expr {[tcl::mathfunc::max {*}$span] + 0.4}]
-foreach y $shields {
-    rect metal2 $span_x1 [expr {$y - 0.15}] $span_x2 [expr {$y + 0.15}]
-}
-tag VSS metal2 [expr {$span_x1 + 0.2}] $y_net(VSS)
-
 # Every track spans the whole block. C3 and C4 tops then carry equal
 # parasitics, which matters while they split their charge, and each strap
 # crosses the same tracks of P as of N, so the crossings cancel between sides.
+# Each P track lies one place below its N partner, so its wires are longer:
+# the N top plate tracks run on past the block by the lengths below, set from
+# the extraction, to give both sides the same load to VSS. 1.2 fF more on SUMP
+# than on SUMN left -57 uV in every reference of refnet_zero.
+set trim {SUMN 6.72 t2n 2.73 t3n 3.72 t4n 3.89}
+set trim_x2 [expr {$span_x2 + [tcl::mathfunc::max {*}[dict values $trim]] + 0.6}]
+foreach y $shields {
+    rect metal2 $span_x1 [expr {$y - 0.15}] $trim_x2 [expr {$y + 0.15}]
+}
+tag VSS metal2 [expr {$span_x1 + 0.2}] $y_net(VSS)
+
 set track_x1 [expr {[tcl::mathfunc::min {*}$span] - 0.4}]
 foreach net $nets {
-    rect metal2 $track_x1 [expr {$y_net($net) - 0.15}] $span_x2 [expr {$y_net($net) + 0.15}]
+    set x2 [expr {$span_x2 + ([dict exists $trim $net] ? [dict get $trim $net] : 0)}]
+    rect metal2 $track_x1 [expr {$y_net($net) - 0.15}] $x2 [expr {$y_net($net) + 0.15}]
     if {[string is upper $net]} { tag $net metal2 [expr {$track_x1 + 0.2}] $y_net($net) }
 }
 # The PMOS gate lines span the block as well, so that every wire from the

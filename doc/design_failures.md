@@ -237,3 +237,30 @@ wire could pass beside a unit.
 **Magic exits 0 after a script error.** A Tcl error ends the script but not
 with a failing status, so make layout also requires the DRC count line in the
 log, which only a complete run prints.
+
+**A gate line under one side's wire.** The wires from the array cross the
+PMOS gate lines on their way to the tracks. B34_OUT_GP ran under the wires of
+t4p and b4p but over no N wire, because the P and N units were not mirrored
+alike, and put 0.04 to 0.08 fF more on t4p than on t4n. The PMOS gate lines
+now span the block, and the array's pitch puts every wire over a shield
+between switch columns.
+
+**Point-mirrored array, unequal P and N wiring.** The first array held C1 to
+C4 of both sides in two active rows, N turned through 180 degrees from P. Each
+unit's P and N copies then sat in different rows with wires 20 um apart in
+length, and the summing nodes differed by 6 fF to VSS, the bottoms by 5 fF.
+refnet_zero at tt without mismatch left -178 uV in the first reference
+(schematic: +0.2 uV), and over 8 draws the worst residual was 214 uV. The
+array is now one active row of eight units between dummies, N mirrored about
+the centre line, so that every P wire has an N mirror. The zero shorts sat
+next to the C4 top switches, which gave b1p a summing-node strap beside it
+and b1n none; the top plate switches now sit outermost.
+
+**P tracks below their N partners.** With the P and N tracks alternating,
+each P track lies one place lower, so its wires are longer, and the P top
+plates still carried 0.5 to 1.2 fF more to VSS than the N ones. Those
+differences alone, added to the schematic with equal loads on both sides,
+gave -59 uV in the first reference of refnet_zero at tt without mismatch,
+as the extraction did (-57 uV). The N top plate tracks now run on past the
+block by 2.7 to 6.7 um, which levels the loads within 0.002 fF; refnet_zero
+without mismatch gives +1.0 to -4.3 uV (extracted; schematic +0.2 to -2.0 uV).
