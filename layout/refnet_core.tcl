@@ -260,7 +260,7 @@ tag VDD metal1 $left $y_ntap
 # mirror. A first array of two active rows, N turned through 180 degrees,
 # gave the P and N tops wires of unequal length; the summing nodes then
 # differed by 6 fF to VSS, and refnet_zero at tt without mismatch left
-# -150 uV in every reference.
+# -96 to -178 uV in its references.
 
 set array [lreverse {
     {d   d   d   d   d   d   d   d   d   d}
@@ -270,7 +270,6 @@ set array [lreverse {
 set columns  10
 set ring_gap 2.4
 set array_y  [expr {$ring_y1 + $ring_gap - $plate_y1}]
-set y_row1   [expr {$array_y + $unit_y}]
 
 # Places in the gap beside a unit, from its plate edge: its bottom, then its
 # top, two shields apart. unit_x and the bottom's place put every wire over a
@@ -458,7 +457,7 @@ set span_x2 [expr {[tcl::mathfunc::max {*}$span] + 0.4}]
 # Each P track lies one place below its N partner, so its wires are longer:
 # the N top plate tracks run on past the block by the lengths below, set from
 # the extraction, to give both sides the same load to VSS. 1.2 fF more on SUMP
-# than on SUMN left -57 uV in every reference of refnet_zero.
+# than on SUMN left up to -57 uV in the references of refnet_zero.
 set trim {SUMN 6.72 t2n 2.73 t3n 3.72 t4n 3.89}
 set trim_x2 [expr {$span_x2 + [tcl::mathfunc::max {*}[dict values $trim]] + 0.6}]
 foreach y $shields {
