@@ -264,3 +264,12 @@ gave -59 uV in the first reference of refnet_zero at tt without mismatch,
 as the extraction did (-57 uV). The N top plate tracks now run on past the
 block by 2.7 to 6.7 um, which levels the loads within 0.002 fF; refnet_zero
 without mismatch gives +1.0 to -4.3 uV (extracted; schematic +0.2 to -2.0 uV).
+
+**Zero residual over draws.** With the drawn core the sequence leaves no
+systematic residual, but the spread over draws is wider than on the
+schematic: refnet_zero at tt gives worst residuals from 5.3 to 229.8 uV over
+16 draws, sigma 91 uV for the ninth reference (extracted), against 21.5 to
+114.6 uV and 54 uV over 8 draws on the schematic. The schematic with the
+extracted loads added to each top and bottom plate keeps the schematic's
+spread (25.0 to 108.9 uV over 8 draws), so the loads to VSS are not the
+cause. The cause is not found yet, and reference_zero_residual stays unmet.
