@@ -14,17 +14,19 @@
 * so the centre of code c is (c - 511.5) LSB.
 
 .param input_code = 512
-.param lsb        = {0.9 / 512}
+.param vr         = 0.9
+.param lsb        = {vr / 512}
 .param vin        = {(input_code - 511.5) * lsb}
 .param vcm        = 0.9
 .param t_code     = {t_start + 22.5 * period}
 .param t_stop     = {t_start + 23 * period}
+.param t_r0       = {(floor(t_start / period - 0.5) + 1.5) * period}
 
 * ------------------------------------------------------------------------------
 * Supply, reference and input
 * ------------------------------------------------------------------------------
 
-vref  vref_src 0 0.9
+vref  vref_src 0 {vr}
 rref  vref_src vref 100
 vinp  vinp_src 0 {vcm + vin / 2}
 vinn  vinn_src 0 {vcm - vin / 2}
@@ -125,6 +127,19 @@ xcore vdd 0 vinp vinn vref ph1 ph2
 .meas tran eoc_rise when v(eoc) = {vdd / 2} rise = 1
 .meas tran code param = '(512*code_b9 + 256*code_b8 + 128*code_b7 + 64*code_b6 + 32*code_b5 + 16*code_b4 + 8*code_b3 + 4*code_b2 + 2*code_b1 + code_b0) / vdd'
 .meas tran code_error_lsb param = 'code - input_code'
+
+.include converter_decisions.sp
+
+* ------------------------------------------------------------------------------
+* First transfer
+* ------------------------------------------------------------------------------
+* The residues r0 and r1 are read as the first and second strobes fire. The
+* first transfer moves the residue by -s0 Vr/2.
+
+.meas tran residue0 find par('v(xcore.int_outn) - v(xcore.int_outp)') when v(xcore.xcomp.fireb) = {0.9 * vdd} fall = 1
+.meas tran residue1 find par('v(xcore.int_outn) - v(xcore.int_outp)') when v(xcore.xcomp.fireb) = {0.9 * vdd} fall = 2
+.meas tran first_sign param = '(code_b9 > vdd / 2) ? 1 : -1'
+.meas tran first_transfer_error_lsb param = '(first_sign * (residue0 - residue1) - vr / 2) / lsb'
 
 * ------------------------------------------------------------------------------
 * Op-amp outputs against the rails through the conversion

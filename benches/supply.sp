@@ -5,8 +5,8 @@ supply : supply current over one conversion at 20 kS/s, logic as transistors
 
 .include ../core/sporit_core.sp
 
-* signoff simulates the kit's own netlists of these cells, which carry no
-* junction areas, so its current reads about 0.15 uA under a plain run.
+* signoff swaps in each cell's own extracted layout (parasitics = "c" in
+* signoff/sporit.toml), so the logic's junctions and wiring are simulated.
 .include ../build/ctrl/sporit_ctrl_gates.spice
 
 .param input_code = 700
@@ -94,5 +94,8 @@ ceoc   eoc   0 5f
 .meas tran code_b1 find v(code1) at = {t_code}
 .meas tran code_b0 find v(code0) at = {t_code}
 .meas tran code param = '(512*code_b9 + 256*code_b8 + 128*code_b7 + 64*code_b6 + 32*code_b5 + 16*code_b4 + 8*code_b3 + 4*code_b2 + 2*code_b1 + code_b0) / vdd'
+.meas tran code_error_lsb param = 'code - input_code'
+
+.include converter_decisions.sp
 
 .end
