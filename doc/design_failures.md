@@ -194,3 +194,39 @@ their top switches, and the charge that they lose differs from draw to
 draw. A 5 ns step cap gives the same error, so the cause is in the circuit.
 Not fixed yet: the op-amp's common-mode loop at unity gain needs work, and
 rows reference_quarter and reference_eighth are listed as pending.
+
+## 8 Converter numerics
+
+**Latch firings stepped over in the converter benches.** At ff_hot, convert
+turned input code 512 into 519. Decisions 8 to 10 came out high while the
+preamp output just before each firing was -0.40 to -0.49 V. The latch's
+nodes hold a few femtocoulombs, under ngspice's chgtol of 10 fC, so the
+truncation-error control never sees the regeneration, and the steps that
+crossed the firings were 3.5 to 25 ns long. benches/converter_decisions.sp,
+which every converting bench includes, now places a breakpoint every 7.5 ns
+from 400 to 752 ns after each strobe. The step after a breakpoint restarts at
+a tenth of the spacing, so each firing is resolved. The latch fires about
+488 ns after its strobe at ff_hot and 620 ns at ss_cold. Each bench prints
+decision_faults, the number of decisions whose code bit disagrees with the
+sign of PP - PN as FIREB crosses 0.9 VDD, counting also any firing outside
+the window. Project rows hold it at 0.
+
+**Supply bench code.** With the logic's kit cells as their own extracted
+layouts and every firing resolved, supply converts input 700 to 700 at tt
+with no decision fault. The earlier 693 (finding 21) was the same stepping.
+
+**First transfer 1.1 LSB large near full scale.** At tt, inputs 8 and 1015
+convert to 9 and 1014, and the first transfer moves the residue by 1.13 LSB
+more than Vr/2 (convert, tt, schematic). The reference is not the cause: at
+F2, when Ca is sampled, REFP - REFN reads 450.108 mV in the converter and
+450.002 mV in refnet. Cf is. S_cf opens at R2 and leaves Cf's free plate
+floating with r0 across it, and S_ug then joins each summing node to an
+integrator output that still holds r0. The summing nodes swing from -0.03 to
+1.49 V, so the free plate of Cfn reaches 2.22 V at R2 + 80 ns. The PMOS of
+S_cf, with its gate at VDD, then conducts, and Cf loses 1.6 mV of its
+885 mV between R2 + 50 ns and R2 + 150 ns. With the PMOS halves of S_cf
+removed from a copy of the netlist, Cf keeps its charge within 0.2 mV and
+the first-transfer error at input 8 is -0.03 LSB. Near mid-scale r0 is small
+and the error is 0.016 LSB (input 512, tt). Not fixed yet: the free plate
+must stay within the rails, or S_cf must not conduct above VDD, while r0 is
+held.
