@@ -7,7 +7,7 @@
 * Time points around each firing
 * ------------------------------------------------------------------------------
 * The latch nodes hold less charge than chgtol, so ngspice sees no truncation
-* error there and can take one 10 to 25 ns step across the regeneration, after
+* error there and can take one 11 to 25 ns step across the regeneration, after
 * which the latch may settle against the preamp. Every corner of this source
 * is a breakpoint, and the step after each one restarts at a tenth of the
 * spacing, so every firing from 400 to 752 ns after its strobe is resolved.

@@ -202,7 +202,7 @@ turned input code 512 into 519. Decisions 8 to 10 came out high while the
 preamp output just before each firing was -0.40 to -0.49 V. The latch's
 nodes hold a few femtocoulombs, under ngspice's chgtol of 10 fC, so the
 truncation-error control never sees the regeneration, and the steps that
-crossed the firings were 3.5 to 25 ns long. benches/converter_decisions.sp,
+crossed the firings were 11 to 25 ns long. benches/converter_decisions.sp,
 which every converting bench includes, now places a breakpoint every 7.5 ns
 from 400 to 752 ns after each strobe. The step after a breakpoint restarts at
 a tenth of the spacing, so each firing is resolved. The latch fires about
