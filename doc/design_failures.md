@@ -230,3 +230,22 @@ the first-transfer error at input 8 is -0.03 LSB. Near mid-scale r0 is small
 and the error is 0.016 LSB (input 512, tt). Not fixed yet: the free plate
 must stay within the rails, or S_cf must not conduct above VDD, while r0 is
 held.
+
+**Reference not settled at F2 at ss_cold near full scale.** When S_ug closes
+at R2, the integrator goes to unity gain from r0, and the step reaches the
+reference outputs through Ca. At input 8 they swing from -0.03 to 1.16 V.
+At tt the reference is back within 0.06 LSB by F2, but at ss_cold REFP - REFN
+still reads 452.59 mV at F2 - 10 ns (+1.47 LSB), and the integrator's summing
+nodes are still 2.4 mV apart (convert, ss_cold, input 8, schematic). Input 8
+converts to 8 there only because these errors and Cf's loss partly cancel
+(first-transfer error +0.87 LSB). refnet does not see this, because its Ca
+works into an ideal 0.75 V virtual ground. With the converter's own load in
+refnet_rig.sp instead (the integrator op-amp with Cf and the comparator,
+input at code 8, every decision low), refnet reads Vr/2 at F2 - 10 ns as
+450.117 mV at tt and 452.883 mV at ss_cold, close to the converter's
+450.108 and 452.593 mV (nominal devices). That load is not committed,
+because refnet reads each reference just before R2k+1, and under the real
+load the reference moves after F2, when Ca is already sampled, by up to
+100 mV, which the converter does not take: Vr/2 would read -0.24 LSB at tt
+and +3.46 LSB at ss_cold. The load needs the reads moved to F2k - 10 ns, and
+it triples refnet's run time (35 s to 107 s at tt). Not fixed yet.
