@@ -201,8 +201,9 @@ rows reference_quarter and reference_eighth are listed as pending.
 turned input code 512 into 519. Decisions 8 to 10 came out high while the
 preamp output just before each firing was -0.40 to -0.49 V. The latch's
 nodes hold a few femtocoulombs, under ngspice's chgtol of 10 fC, so the
-truncation-error control never sees the regeneration, and the steps that
-crossed the firings were 11 to 25 ns long. benches/converter_decisions.sp,
+truncation-error control does not see the regeneration (with chgtol at
+0.1 fC alone every firing is resolved, at twice the run time). The steps
+that crossed the firings were 11 to 25 ns long. benches/converter_decisions.sp,
 which every converting bench includes, now places a breakpoint every 7.5 ns
 from 400 to 752 ns after each strobe. The step after a breakpoint restarts at
 a tenth of the spacing, so each firing is resolved. The latch fires about
@@ -211,9 +212,28 @@ decision_faults, the number of decisions whose code bit disagrees with the
 sign of PP - PN as FIREB crosses 0.9 VDD, counting also any firing outside
 the window. Project rows hold it at 0.
 
+The settings below were run on convert at ff_hot, input code 512, and the
+kept one against the landed step control at ss_cold, input code 700. Each
+ran on one core of a machine shared with other simulations (load average 7
+to 11 on 8 cores), so the CPU times carry about 30% of noise, while the
+timepoint and iteration counts do not depend on the load. Where the landed
+deck steps over a firing, its code changes with any small edit (519, then
+528 once the measures were added).
+
+| Setting | Corner, input | Code | decision_faults | Timepoints | Iterations | CPU s |
+|---|---|---|---|---|---|---|
+| 40 ns cap, landed deck | ff_hot, 512 | 519 | 3, from the waveforms | | | 127 |
+| 40 ns cap, with the measures | ff_hot, 512 | 528 | 1 | 8774 | 36885 | 178 |
+| chgtol 1e-16 | ff_hot, 512 | 512 | 0 | | | 287 |
+| breakpoints every 5.3 ns, 400 to 650 ns | ff_hot, 512 | 512 | 0 | | | 139 |
+| breakpoints every 7.5 ns, 400 to 752 ns (kept) | ff_hot, 512 | 512 | 0 | 11063 | 41672 | 138 to 186 |
+| 40 ns cap, with the measures | ss_cold, 700 | 700 | 0 | 9476 | 38818 | 160 |
+| breakpoints every 7.5 ns, 400 to 752 ns (kept) | ss_cold, 700 | 700 | 0 | 11875 | 44369 | 178 to 198 |
+
 **Supply bench code.** With the logic's kit cells as their own extracted
 layouts and every firing resolved, supply converts input 700 to 700 at tt
-with no decision fault. The earlier 693 (finding 21) was the same stepping.
+with no decision fault. The 693 of finding 21 came from a run whose firings
+were not resolved.
 
 **First transfer 1.1 LSB large near full scale.** At tt, inputs 8 and 1015
 convert to 9 and 1014, and the first transfer moves the residue by 1.13 LSB
