@@ -249,7 +249,9 @@ removed from a copy of the netlist, Cf keeps its charge within 0.2 mV and
 the first-transfer error at input 8 is -0.03 LSB. Near mid-scale r0 is small
 and the error is 0.016 LSB (input 512, tt). Not fixed yet: the free plate
 must stay within the rails, or S_cf must not conduct above VDD, while r0 is
-held.
+held. In copies of the netlist at tt, input 8, the error is +0.26 LSB with
+the PMOS of S_cf as pfet_01v8_hvt and +0.15 LSB with it at L = 0.5 um. Neither
+is run at the other corners or judged for the switch's on-resistance yet.
 
 **Reference not settled at F2 at ss_cold near full scale.** When S_ug closes
 at R2, the integrator goes to unity gain from r0, and the step reaches the
