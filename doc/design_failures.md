@@ -304,3 +304,80 @@ schematic: refnet_zero at tt gives worst residuals from 5.3 to 229.8 uV over
 extracted loads added to each top and bottom plate keeps the schematic's
 spread (25.0 to 108.9 uV over 8 draws), so the loads to VSS are not the
 cause. The cause is not found yet, and reference_zero_residual stays unmet.
+
+## 9 Converter numerics
+
+**Latch firings stepped over in the converter benches.** At ff_hot, convert
+turned input code 512 into 519. Decisions 8 to 10 came out high while the
+preamp output just before each firing was -0.40 to -0.49 V. The latch's
+nodes hold a few femtocoulombs, under ngspice's chgtol of 10 fC, so the
+truncation-error control does not see the regeneration (with chgtol at
+0.1 fC alone every firing is resolved, at twice the run time). The steps
+that crossed the firings were 11 to 25 ns long. benches/converter_decisions.sp,
+which every converting bench includes, now places a breakpoint every 7.5 ns
+from 400 to 752 ns after each strobe. The step after a breakpoint restarts at
+a tenth of the spacing, so each firing is resolved. The latch fires about
+488 ns after its strobe at ff_hot and 620 ns at ss_cold. Each bench prints
+decision_faults, the number of decisions whose code bit disagrees with the
+sign of PP - PN as FIREB crosses 0.9 VDD, counting also any firing outside
+the window. Project rows hold it at 0.
+
+The settings below were run on convert at ff_hot, input code 512, and the
+kept one against the landed step control at ss_cold, input code 700. Each
+ran on one core of a machine shared with other simulations (load average 7
+to 11 on 8 cores), so the CPU times carry about 30% of noise, while the
+timepoint and iteration counts do not depend on the load. Where the landed
+deck steps over a firing, its code changes with any small edit (519, then
+528 once the measures were added).
+
+| Setting | Corner, input | Code | decision_faults | Timepoints | Iterations | CPU s |
+|---|---|---|---|---|---|---|
+| 40 ns cap, landed deck | ff_hot, 512 | 519 | 3, from the waveforms | | | 127 |
+| 40 ns cap, with the measures | ff_hot, 512 | 528 | 1 | 8774 | 36885 | 178 |
+| chgtol 1e-16 | ff_hot, 512 | 512 | 0 | | | 287 |
+| breakpoints every 5.3 ns, 400 to 650 ns | ff_hot, 512 | 512 | 0 | | | 139 |
+| breakpoints every 7.5 ns, 400 to 752 ns (kept) | ff_hot, 512 | 512 | 0 | 11063 | 41672 | 138 to 186 |
+| 40 ns cap, with the measures | ss_cold, 700 | 700 | 0 | 9476 | 38818 | 160 |
+| breakpoints every 7.5 ns, 400 to 752 ns (kept) | ss_cold, 700 | 700 | 0 | 11875 | 44369 | 178 to 198 |
+
+**Supply bench code.** With the logic's kit cells as their own extracted
+layouts and every firing resolved, supply converts input 700 to 700 at tt
+with no decision fault. The 693 of finding 21 came from a run whose firings
+were not resolved.
+
+**First transfer 1.1 LSB large near full scale.** At tt, inputs 8 and 1015
+convert to 9 and 1014, and the first transfer moves the residue by 1.13 LSB
+more than Vr/2 (convert, tt, schematic). The reference is not the cause: at
+F2, when Ca is sampled, REFP - REFN reads 450.108 mV in the converter and
+450.002 mV in refnet. Cf is. S_cf opens at R2 and leaves Cf's free plate
+floating with r0 across it, and S_ug then joins each summing node to an
+integrator output that still holds r0. The summing nodes swing from -0.03 to
+1.49 V, so the free plate of Cfn reaches 2.22 V at R2 + 80 ns. The PMOS of
+S_cf, with its gate at VDD, then conducts, and Cf loses 1.6 mV of its
+885 mV between R2 + 50 ns and R2 + 150 ns. With the PMOS halves of S_cf
+removed from a copy of the netlist, Cf keeps its charge within 0.2 mV and
+the first-transfer error at input 8 is -0.03 LSB. Near mid-scale r0 is small
+and the error is 0.016 LSB (input 512, tt). Not fixed yet: the free plate
+must stay within the rails, or S_cf must not conduct above VDD, while r0 is
+held. In copies of the netlist at tt, input 8, the error is +0.26 LSB with
+the PMOS of S_cf as pfet_01v8_hvt and +0.15 LSB with it at L = 0.5 um. Neither
+is run at the other corners or judged for the switch's on-resistance yet.
+
+**Reference not settled at F2 at ss_cold near full scale.** When S_ug closes
+at R2, the integrator goes to unity gain from r0, and the step reaches the
+reference outputs through Ca. At input 8 they swing from -0.03 to 1.16 V.
+At tt the reference is back within 0.06 LSB by F2, but at ss_cold REFP - REFN
+still reads 452.59 mV at F2 - 10 ns (+1.47 LSB), and the integrator's summing
+nodes are still 2.4 mV apart (convert, ss_cold, input 8, schematic). Input 8
+converts to 8 there only because these errors and Cf's loss partly cancel
+(first-transfer error +0.87 LSB). refnet does not see this, because its Ca
+works into an ideal 0.75 V virtual ground. With the converter's own load in
+refnet_rig.sp instead (the integrator op-amp with Cf and the comparator,
+input at code 8, every decision low), refnet reads Vr/2 at F2 - 10 ns as
+450.117 mV at tt and 452.883 mV at ss_cold, close to the converter's
+450.108 and 452.593 mV (nominal devices). That load is not committed,
+because refnet reads each reference just before R2k+1, and under the real
+load the reference moves after F2, when Ca is already sampled, by up to
+100 mV, which the converter does not take: Vr/2 would read -0.24 LSB at tt
+and +3.46 LSB at ss_cold. The load needs the reads moved to F2k - 10 ns, and
+it triples refnet's run time (35 s to 107 s at tt). Not fixed yet.
