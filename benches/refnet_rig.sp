@@ -64,6 +64,32 @@ rcm vcm_src vcm 1k
 cw_refp     refp     0 40f
 cw_refn     refn     0 40f
 
+* Gate lines from the drivers to the core, as in sporit_core
+cw_ref_reset_gn     ref_reset_gn     0 5f
+cw_ref_reset_gp     ref_reset_gp     0 5f
+cw_b1_vr_gn         b1_vr_gn         0 5f
+cw_b1_vr_gp         b1_vr_gp         0 5f
+cw_b1_zero_gn       b1_zero_gn       0 5f
+cw_b1_zero_gp       b1_zero_gp       0 5f
+cw_b1_out_gn        b1_out_gn        0 5f
+cw_b1_out_gp        b1_out_gp        0 5f
+cw_b2_vr_gn         b2_vr_gn         0 5f
+cw_b2_vr_gp         b2_vr_gp         0 5f
+cw_b2_zero_gn       b2_zero_gn       0 5f
+cw_b2_zero_gp       b2_zero_gp       0 5f
+cw_b2_out_gn        b2_out_gn        0 5f
+cw_b2_out_gp        b2_out_gp        0 5f
+cw_b34_out_gn       b34_out_gn       0 5f
+cw_b34_out_gp       b34_out_gp       0 5f
+cw_t23_sum_gn       t23_sum_gn       0 5f
+cw_t23_sum_gp       t23_sum_gp       0 5f
+cw_t4_sum_gn        t4_sum_gn        0 5f
+cw_t4_sum_gp        t4_sum_gp        0 5f
+cw_b34_out_inv_gn   b34_out_inv_gn   0 5f
+cw_b34_out_inv_gp   b34_out_inv_gp   0 5f
+cw_t23_sum_inv_gn   t23_sum_inv_gn   0 5f
+cw_t23_sum_inv_gp   t23_sum_inv_gp   0 5f
+
 * Steps of up to 40 ns, as in the converter benches
 .tran 5n {t_stop} 0 40n
 * Differential reference, read by the measures below

@@ -422,13 +422,13 @@ C {lab_pin.sym} 3150 30 0 0 {name=l260 lab=vkick}
 T {Cx, Cx*VDD = Ca*0.45 V} 3180 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3300 0 0 0 {name=Mkickp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 -30 0 0 {name=l261 lab=VDD}
-C {lab_pin.sym} 3280 0 0 0 {name=l262 lab=S_IN_gn}
+C {lab_pin.sym} 3280 0 0 0 {name=l262 lab=S_IN_d2}
 C {lab_pin.sym} 3320 30 0 0 {name=l263 lab=vkick}
 C {lab_pin.sym} 3320 0 0 0 {name=l264 lab=VDD}
 T {kick inverter, 5 ns edge} 3340 -10 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3300 80 0 0 {name=Mkickn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 3320 50 0 0 {name=l265 lab=vkick}
-C {lab_pin.sym} 3280 80 0 0 {name=l266 lab=S_IN_gn}
+C {lab_pin.sym} 3280 80 0 0 {name=l266 lab=S_IN_d2}
 C {lab_pin.sym} 3320 110 0 0 {name=l267 lab=VSS}
 C {lab_pin.sym} 3320 80 0 0 {name=l268 lab=VSS}
 T {kick inverter, 5 ns edge} 3340 70 0 0 0.2 0.2 {}

@@ -245,10 +245,12 @@ def sampler():
     # Ca's bottoms fall from the input's 0.9 V common mode to the zero node's
     # 0.45 V at R1. Cx, stepped from VSS to VDD at the same edge, returns that
     # common-mode charge, so Cf never holds it and the outputs stay at 0.75 V.
+    # The step takes S_IN's delayed copy, so it lands as the zero switch makes
+    # and not in the break before it, while Ca's bottoms float.
     sheet.cap("Cxp", CX_SIDE, "SUMP", "vkick", x + 1200, y, "Cx, Cx*VDD = Ca*0.45 V")
     sheet.cap("Cxn", CX_SIDE, "SUMN", "vkick", x + 1350, y, "Cx, Cx*VDD = Ca*0.45 V")
-    sheet.mos("Mkickp", "p", 0.84, 0.15, "vkick", gates["s_in"][0], "VDD", "VDD", x + 1500, y, "kick inverter, 5 ns edge")
-    sheet.mos("Mkickn", "n", 0.42, 0.15, "vkick", gates["s_in"][0], "VSS", "VSS", x + 1500, y + 80, "kick inverter, 5 ns edge")
+    sheet.mos("Mkickp", "p", 0.84, 0.15, "vkick", "S_IN_d2", "VDD", "VDD", x + 1500, y, "kick inverter, 5 ns edge")
+    sheet.mos("Mkickn", "n", 0.42, 0.15, "vkick", "S_IN_d2", "VSS", "VSS", x + 1500, y + 80, "kick inverter, 5 ns edge")
     y += 200
     rows = [
         ("inp",  "lvt_wide", "bap", "VINP", "s_in", "input, 0.45 to 1.35 V"),

@@ -64,4 +64,30 @@ cw_ib_ref   ib_ref   VSS 20f
 cw_ib_int   ib_int   VSS 20f
 cw_ib_cmp   ib_cmp   VSS 20f
 
+* Gate lines from refnet_drivers to the drawn core, about 50 um each
+cw_ref_reset_gn     ref_reset_gn     VSS 5f
+cw_ref_reset_gp     ref_reset_gp     VSS 5f
+cw_b1_vr_gn         b1_vr_gn         VSS 5f
+cw_b1_vr_gp         b1_vr_gp         VSS 5f
+cw_b1_zero_gn       b1_zero_gn       VSS 5f
+cw_b1_zero_gp       b1_zero_gp       VSS 5f
+cw_b1_out_gn        b1_out_gn        VSS 5f
+cw_b1_out_gp        b1_out_gp        VSS 5f
+cw_b2_vr_gn         b2_vr_gn         VSS 5f
+cw_b2_vr_gp         b2_vr_gp         VSS 5f
+cw_b2_zero_gn       b2_zero_gn       VSS 5f
+cw_b2_zero_gp       b2_zero_gp       VSS 5f
+cw_b2_out_gn        b2_out_gn        VSS 5f
+cw_b2_out_gp        b2_out_gp        VSS 5f
+cw_b34_out_gn       b34_out_gn       VSS 5f
+cw_b34_out_gp       b34_out_gp       VSS 5f
+cw_t23_sum_gn       t23_sum_gn       VSS 5f
+cw_t23_sum_gp       t23_sum_gp       VSS 5f
+cw_t4_sum_gn        t4_sum_gn        VSS 5f
+cw_t4_sum_gp        t4_sum_gp        VSS 5f
+cw_b34_out_inv_gn   b34_out_inv_gn   VSS 5f
+cw_b34_out_inv_gp   b34_out_inv_gp   VSS 5f
+cw_t23_sum_inv_gn   t23_sum_inv_gn   VSS 5f
+cw_t23_sum_inv_gp   t23_sum_inv_gp   VSS 5f
+
 .ends sporit_core
