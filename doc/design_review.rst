@@ -109,7 +109,46 @@ The fifteen findings of the first review follow. All were judged serious.
 ---------------
 
 The second review found four more cases by reading the plan. Each was run as
-the shortest simulation that shows it, where the part exists.
+the shortest simulation that shows it, where the part exists. Its cases are
+lettered, so that the numbers 16 to 23 stay with the review of the first
+whole converter.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A
+     - EQ released at R2k+1 leaves the preamp saturated by the previous residue (+449 mV) when a small one (-0.88 mV) is judged at F2k+1.
+     - serious
+     - EQ stays on until F2k+1, and the latch fires a transistor delay after STROBE rises, within the half period.
+     - Row convert_codes (codes 255, 256, 767 and 768, at tt).
+   * - B
+     - Both op-amps can latch with their outputs at VDD at power-up, where their PMOS input pairs are off, and no bench ramps the supply.
+     - serious
+     - The CMFB must pull each op-amp out of that state with its input pair off.
+     - opamp_powerup ramps the supply under both op-amps in tracking, and starts them once with every output at VDD (rows opamp_powerup_cm and opamp_powerup_diff, every corner); convert_powerup converts after the ramp (row convert_powerup).
+   * - C
+     - PH1 and PH2 were undefined and could stop in idle or reset, so an unrefreshed CMFB capacitor drifts by 0.5 V over 50 ms.
+     - serious
+     - PH1 is CLK and PH2 its complement, from the logic at all times, and the op-amp's own drivers make them non-overlapping.
+     - tests/cases/ctrl_sequence_tb.sv and the logic bench (row logic_bench) check both clocks at every edge, in reset and in tracking.
+   * - D
+     - A START held high past step 21 starts a second, unrequested conversion.
+     - serious
+     - A conversion starts only where START is high after being sampled low.
+     - tests/cases/ctrl_sequence_tb.sv holds START for 30 clocks and expects one EOC; the logic bench repeats this for 16 pulses of 30 clocks in 48 (row logic_bench).
+
+4 Review of the first whole converter
+-------------------------------------
+
+The first whole converter was read as netlists and waveforms, and its benches
+were rerun at single corners. The eight findings below were measured on that
+design. All were judged serious.
 
 .. list-table::
    :header-rows: 1
@@ -121,22 +160,76 @@ the shortest simulation that shows it, where the part exists.
      - Fix
      - Covered by
    * - 16
-     - EQ released at R2k+1 leaves the preamp saturated by the previous residue (+449 mV) when a small one (-0.88 mV) is judged at F2k+1.
+     - The converter benches step over the latch's firing: at ff_hot, input code 512 converts to 519 with right residues and a preamp output of the right sign at every decision.
      - serious
-     - EQ stays on until F2k+1, and the latch fires a transistor delay after STROBE rises, within the half period.
-     - Row convert_codes (codes 255, 256, 767 and 768, at tt).
+     - benches/converter_decisions.sp, included by every converting bench, places breakpoints every 7.5 ns through the window in which the latch fires after each strobe.
+     - Every converting bench prints decision_faults (rows convert_decisions, convert_powerup_decisions, supply_decisions, every corner where the bench runs; convert_fast_decisions as a stretch row).
    * - 17
-     - Both op-amps can latch with their outputs at VDD at power-up, where their PMOS input pairs are off, and no bench ramps the supply.
+     - The reference op-amp's common mode leaves its range at the first (d) state: at ss_cold the reset lifts it to 1.10 V, the CMFB overdrives the loads and the outputs fall near 0 V, so Vr/4 errs by -0.785 LSB.
      - serious
-     - The CMFB must pull each op-amp out of that state with its input pair off.
-     - opamp_powerup ramps the supply under both op-amps in tracking, and starts them once with every output at VDD (rows opamp_powerup_cm and opamp_powerup_diff, every corner); convert_powerup converts after the ramp (row convert_powerup).
+     - OPAMP17
+     - refnet prints cm_excursion_mv (row OPAMPCMROW); rows reference_quarter and reference_eighth at every corner over eight draws.
    * - 18
-     - PH1 and PH2 were undefined and could stop in idle or reset, so an unrefreshed CMFB capacitor drifts by 0.5 V over 50 ms.
+     - Phase margin follows Rz·gm2 across corners: 66.7 degrees at ss_cold, 51.6 at ff_hot in reference state (a).
      - serious
-     - PH1 is CLK and PH2 its complement, from the logic at all times, and the op-amp's own drivers make them non-overlapping.
-     - tests/cases/ctrl_sequence_tb.sv and the logic bench (row logic_bench) check both clocks at every edge, in reset and in tracking.
+     - OPAMP18
+     - Row opamp_phase_margin at every corner in every feedback state of opamp_loop; the crossing runs in doc/crossings.md.
    * - 19
-     - A START held high past step 21 starts a second, unrequested conversion.
+     - Ca's common-mode charge, kept by Cf, drives both op-amps to within 0.03 to 0.07 V of a rail at every corner.
      - serious
-     - A conversion starts only where START is high after being sampled low.
-     - tests/cases/ctrl_sequence_tb.sv holds START for 30 clocks and expects one EOC; the logic bench repeats this for 16 pulses of 30 clocks in 48 (row logic_bench).
+     - Cx, 0.25 pF per side, stepped from VSS to VDD as S_IN opens at R1, returns Ca's common-mode charge to the integrator's summing nodes, so Cf holds none.
+     - Row opamp_rail_margin at every corner and the eight inputs.
+   * - 20
+     - The first transfer is about 1.2 LSB large in conversion while refnet prints Vr/2 within 0.034 LSB: inputs at codes 0 and 1023 convert to 1 and 1022 at tt.
+     - serious
+     - The cause was Cf's free plate, which floated above VDD while S_cf was open, so the PMOS of S_cf conducted. S_cf now joins Cf's top plate to the summing node, and Cf's bottom plate stays on the output, so the floating plate follows the output within the rails.
+     - convert prints first_transfer_error_lsb (row first_transfer, every corner and the eight inputs).
+   * - 21
+     - The logic's own edges and loads are not in any converter row: with the logic as kit transistors, input 700 converted to 693 at tt.
+     - serious
+     - That error was the latch's firing stepped over (finding 16). The supply bench now simulates the logic's kit cells with their own extracted layouts.
+     - supply prints code_error_lsb and decision_faults (rows supply_code and supply_decisions, tt).
+   * - 22
+     - A 1.8 pF capacitor was added to bias_vt's start node so that the start-up fault is caught.
+     - serious
+     - The capacitor is removed: bias_startup and bias_supply_step showed no other purpose for it. The planted start-up fault is now M10's drain on ng in place of pg, which the unchanged design catches.
+     - Fault bias_startup_wrong_node fails row bias_startup_time; bench bias_supply_step.
+   * - 23
+     - The 'tool:' row on the logic's junction areas was not true: signoff simulates the kit's extracted cells with parasitics = "c".
+     - serious
+     - The supply bench takes that key for every cell of the logic, and the row is removed.
+     - Rows supply_current, supply_code and supply_decisions.
+
+5 Review of the changed boundaries
+----------------------------------
+
+Three changes made while closing the corners were read by one reviewer who
+had only the specification and the plan, with a description of each change:
+the split of refnet into refnet_core and refnet_drivers, Cx on the
+integrator's summing nodes, and S_cf on the summing node. The reviewer
+worked the cases by hand and ran nothing. The table gives what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E
+     - The change was described with ten driver lines, but the (a) to (e) states need twelve groups of switches with edges of their own, so two groups would share a line.
+     - low (description)
+     - None needed in the circuit: refnet_drivers holds twelve drivers, two of them (b34_out and t23_sum) each driving a complementary group from an inverted copy of its line, and 24 gate lines cross to the core. Each gate line now carries an estimated 5 fF wire load in sporit_core and in the refnet bench.
+     - The logic bench (row logic_bench) checks every refnet line's edges against the state table; refnet prints all nine references (rows reference_half, _quarter and _eighth); LVS of the drawn core in signoff/refnet.toml.
+   * - F
+     - Cx stepped from S_IN's own edge rises in the 3 ns break, while Ca's bottoms float, so both summing nodes rise by about 0.09 V at ss_cold before the zero switch makes.
+     - low to medium
+     - The kick inverter now takes S_IN's delayed copy (S_IN_d2), so Cx steps as the zero switch makes.
+     - Rows opamp_rail_margin and first_transfer at every corner; the crossing runs in doc/crossings.md.
+   * - G
+     - Cx adds 0.25 pF to each summing node, so the unity-gain precharge load grows from about 1.0 to 1.25 pF and the feedback factor falls from about 0.48 to 0.43.
+     - medium
+     - The integrator states of opamp_loop carry Cx, so the phase margin row sees it; settling is held by the convert rows.
+     - Rows opamp_phase_margin and convert at every corner.
