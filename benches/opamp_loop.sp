@@ -241,6 +241,40 @@ xkip  wp_i 0 comparator_load
 xkin  wn_i 0 comparator_load
 
 * ------------------------------------------------------------------------------
+* Operating point
+* ------------------------------------------------------------------------------
+* Without these hints the operating point fails gmin and source stepping at
+* ss_cold and falls back to a transient one. That run ends before the CMFB
+* has settled through rcm, and left the reference outputs 0.2 V above their
+* target, where the feedback switches are nearly off. The hints are the
+* settled ss_cold levels, taken from VDD where a node hangs from it.
+
+.nodeset v(op_a)=0.45 v(on_a)=0.45 v(sp_a)=0.45 v(sn_a)=0.45 v(xa.vctrl)=0.6 v(xa.vcs)=0.6 v(xa.cst)=0.6
++ v(xa.xp)={vdd-1.08} v(xa.xn)={vdd-1.08} v(xa.zp)={vdd-1.08} v(xa.zn)={vdd-1.08} v(xa.rz1)={vdd-1.08}
++ v(xa.rzg)={vdd-0.45} v(xa.vbpc)={vdd-1.14} v(xa.fp)=0.38 v(xa.fn)=0.38
+.nodeset v(op_r)=0.45 v(on_r)=0.45 v(sp_r)=0.45 v(sn_r)=0.45 v(xr.vctrl)=0.6 v(xr.vcs)=0.6 v(xr.cst)=0.6
++ v(xr.xp)={vdd-1.08} v(xr.xn)={vdd-1.08} v(xr.zp)={vdd-1.08} v(xr.zn)={vdd-1.08} v(xr.rz1)={vdd-1.08}
++ v(xr.rzg)={vdd-0.45} v(xr.vbpc)={vdd-1.14} v(xr.fp)=0.38 v(xr.fn)=0.38
+.nodeset v(op_b)=0.45 v(on_b)=0.45 v(sp_b)=0.45 v(sn_b)=0.45 v(xb.vctrl)=0.6 v(xb.vcs)=0.6 v(xb.cst)=0.6
++ v(xb.xp)={vdd-1.08} v(xb.xn)={vdd-1.08} v(xb.zp)={vdd-1.08} v(xb.zn)={vdd-1.08} v(xb.rz1)={vdd-1.08}
++ v(xb.rzg)={vdd-0.45} v(xb.vbpc)={vdd-1.14} v(xb.fp)=0.38 v(xb.fn)=0.38
+.nodeset v(op_c)=0.45 v(on_c)=0.45 v(sp_c)=0.45 v(sn_c)=0.45 v(xc.vctrl)=0.6 v(xc.vcs)=0.6 v(xc.cst)=0.6
++ v(xc.xp)={vdd-1.08} v(xc.xn)={vdd-1.08} v(xc.zp)={vdd-1.08} v(xc.zn)={vdd-1.08} v(xc.rz1)={vdd-1.08}
++ v(xc.rzg)={vdd-0.45} v(xc.vbpc)={vdd-1.14} v(xc.fp)=0.38 v(xc.fn)=0.38
+.nodeset v(op_d)=0.45 v(on_d)=0.45 v(sp_d)=0.45 v(sn_d)=0.45 v(xd.vctrl)=0.6 v(xd.vcs)=0.6 v(xd.cst)=0.6
++ v(xd.xp)={vdd-1.08} v(xd.xn)={vdd-1.08} v(xd.zp)={vdd-1.08} v(xd.zn)={vdd-1.08} v(xd.rz1)={vdd-1.08}
++ v(xd.rzg)={vdd-0.45} v(xd.vbpc)={vdd-1.14} v(xd.fp)=0.38 v(xd.fn)=0.38
+.nodeset v(op_f)=0.45 v(on_f)=0.45 v(sp_f)=0.45 v(sn_f)=0.45 v(xf.vctrl)=0.6 v(xf.vcs)=0.6 v(xf.cst)=0.6
++ v(xf.xp)={vdd-1.08} v(xf.xn)={vdd-1.08} v(xf.zp)={vdd-1.08} v(xf.zn)={vdd-1.08} v(xf.rz1)={vdd-1.08}
++ v(xf.rzg)={vdd-0.45} v(xf.vbpc)={vdd-1.14} v(xf.fp)=0.38 v(xf.fn)=0.38
+.nodeset v(op_p)=0.75 v(on_p)=0.75 v(sp_p)=0.75 v(sn_p)=0.75 v(xp.vctrl)=0.6 v(xp.vcs)=0.6 v(xp.cst)=0.6
++ v(xp.xp)={vdd-1.08} v(xp.xn)={vdd-1.08} v(xp.zp)={vdd-1.08} v(xp.zn)={vdd-1.08} v(xp.rz1)={vdd-1.08}
++ v(xp.rzg)={vdd-0.45} v(xp.vbpc)={vdd-1.14} v(xp.fp)=0.38 v(xp.fn)=0.38
+.nodeset v(op_i)=0.75 v(on_i)=0.75 v(sp_i)=0.75 v(sn_i)=0.75 v(xi.vctrl)=0.6 v(xi.vcs)=0.6 v(xi.cst)=0.6
++ v(xi.xp)={vdd-1.08} v(xi.xn)={vdd-1.08} v(xi.zp)={vdd-1.08} v(xi.zn)={vdd-1.08} v(xi.rz1)={vdd-1.08}
++ v(xi.rzg)={vdd-0.45} v(xi.vbpc)={vdd-1.14} v(xi.fp)=0.38 v(xi.fn)=0.38
+
+* ------------------------------------------------------------------------------
 * Analyses
 * ------------------------------------------------------------------------------
 
