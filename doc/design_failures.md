@@ -194,3 +194,47 @@ their top switches, and the charge that they lose differs from draw to
 draw. A 5 ns step cap gives the same error, so the cause is in the circuit.
 Not fixed yet: the op-amp's common-mode loop at unity gain needs work, and
 rows reference_quarter and reference_eighth are listed as pending.
+
+## 8 Op-amp across corners
+
+**Common mode of the reference op-amp at the first (d) state.** At ss_cold
+the reset closed at R3 while both CMFB gate switches were open, the output
+common mode rose to 1.10 V, and the CMFB, which acted on the first-stage PMOS
+loads alone, drove them hard enough that the outputs fell near 0 V while the
+first stage slewed through the Miller capacitors. Vr/4 then erred by up to
+-0.78 LSB and Vr/8 by up to +0.60 LSB (refnet, ss_cold, 8 draws). The CMFB
+gate now drives the ten output sinks of each side directly (about 50 uS a
+side, no added current) and still trims the first-stage loads through MC,
+which sets the first stage's common mode. The sense capacitors grew from
+60 fF to 0.2 pF, because the twenty sink gates add about 0.2 pF to the CMFB
+gate. The largest excursion of the output common mode from R0 to the last
+reference is now 153 to 183 mV, a spike at the same reset closure (refnet,
+ss_cold, 8 draws, schematic).
+
+**PMOS Rz with its gate two Vsg below VDD.** The first tracking Rz was a
+triode PMOS whose gate sat one replica Vsg below a copy of the xp level. With
+regular-threshold output devices that gate needs about 1.8 V of stacked Vsg,
+so it sat at 8 mV at tt, Rz was nearly off, and the differential margin fell
+to -18.7 degrees (opamp_loop, tt). Low-threshold output devices made it fit,
+but at ff_hot they left the PMOS loads 0.25 V of Vds and the gain fell to
+72.8 dB. Rz is now a triode NMOS whose gate sits one replica Vgs above the
+copy of the xp level, which fits at every corner (1.25 V at ss_cold). In weak
+inversion its conductance follows the replica current as gm2 follows the
+output current, so Rz*gm2 is 2.6 at ss_cold, 3.1 at tt and 3.7 at ff_hot.
+
+**Plateau above the zero in state (d) at ff_hot.** With Rz*gm2 near 4.9 at
+ff_hot, the loop gain in state (d) after F2k+1 stayed near unity above the
+zero, so it crossed at 20.6 MHz with 49.3 degrees. A larger Miller capacitor
+alone did not move that crossing. A wider Rz (2.6 by 1 um) with 17 by 17 um
+Miller capacitors gives 89.4 degrees there and at least 62 degrees in every
+state at every corner.
+
+**Transient operating point in opamp_loop.** At ss_cold the operating point
+failed gmin and source stepping under signoff's HSPICE compatibility mode and
+fell back to a transient one, which ended before the common-mode path through
+rcm (10 MOhm) had settled. The reference outputs were left near 0.65 V, where
+the reset switch has 20 kOhm and S_ug 56 kOhm, so the feedback had a pole
+near 3 MHz and the margins read 48 to 51 degrees. Nodesets at the settled
+ss_cold levels (VDD-relative where a node hangs from VDD) now give a direct
+Newton solution at tt and ss_cold and true gmin stepping at ff_hot, with the
+outputs within 2 mV of their targets.
