@@ -208,8 +208,9 @@ side, no added current) and still trims the first-stage loads through MC,
 which sets the first stage's common mode. The sense capacitors grew from
 60 fF to 0.2 pF, because the twenty sink gates add about 0.2 pF to the CMFB
 gate. The largest excursion of the output common mode from R0 to the last
-reference is now 153 to 183 mV, a spike at the same reset closure (refnet,
-ss_cold, 8 draws, schematic).
+reference is now a spike of 151 to 181 mV at the same reset closure, and Vr/4
+and Vr/8 are within 0.11 LSB at every corner (refnet, 8 draws at each
+corner, schematic).
 
 **PMOS Rz with its gate two Vsg below VDD.** The first tracking Rz was a
 triode PMOS whose gate sat one replica Vsg below a copy of the xp level. With
@@ -225,9 +226,23 @@ output current, so Rz*gm2 is 2.6 at ss_cold, 3.1 at tt and 3.7 at ff_hot.
 **Plateau above the zero in state (d) at ff_hot.** With Rz*gm2 near 4.9 at
 ff_hot, the loop gain in state (d) after F2k+1 stayed near unity above the
 zero, so it crossed at 20.6 MHz with 49.3 degrees. A larger Miller capacitor
-alone did not move that crossing. A wider Rz (2.6 by 1 um) with 17 by 17 um
-Miller capacitors gives 89.4 degrees there and at least 62 degrees in every
-state at every corner.
+alone did not move that crossing. A wider Rz (2.6 by 1 um) brought it to
+89.4 degrees.
+
+**Cascodes cut off at the input steps of R1 and R3.** At ss_cold the tail
+mirror runs about 20% above its nominal current (2.38 uA for 2 uA, against
+2.37 uA in each fold sink), and the input common-mode steps of R1 and R3
+discharge the tail node through the pair, whose current then peaks at
+7.9 uA. Both cascodes cut off, for 77 ns (MKP) and 111 ns (MKN) in all
+(refnet, ss_cold, sample 2, schematic, with the drain currents saved). The
+tail is now six units (1.5 uA) and the loads six units, so the first stage
+still draws 4.5 uA and each cascode keeps about 0.5 uA at rest. The lower
+gm1 took 16 by 16 um Miller capacitors (0.52 pF) to keep the slowest
+crossing at 1.74 MHz (state (i), ss_cold). In the same run MKP now keeps at
+least 0.36 uA, and MKN falls below 0.1 uA for 3.7 ns in all, at R1, where the
+pair current still peaks at 6.8 uA. At ff_hot neither falls below 0.18 uA.
+The R1 step is a common-mode step of the summing nodes, not a slew, and is
+left open.
 
 **Transient operating point in opamp_loop.** At ss_cold the operating point
 failed gmin and source stepping under signoff's HSPICE compatibility mode and
