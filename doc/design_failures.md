@@ -236,7 +236,8 @@ discharge the tail node through the pair, whose current then peaks at
 7.9 uA. Both cascodes cut off, for 77 ns (MKP) and 111 ns (MKN) in all
 (refnet, ss_cold, sample 2, schematic, with the drain currents saved). The
 tail is now six units (1.5 uA) and the loads six units, so the first stage
-still draws 4.5 uA and each cascode keeps about 0.5 uA at rest. The lower
+still draws 4.5 uA, and with the whole tail in one side that side's cascode
+keeps about 0.5 uA at ss_cold (0.75 uA nominal). The lower
 gm1 took 16 by 16 um Miller capacitors (0.52 pF) to keep the slowest
 crossing at 1.74 MHz (state (i), ss_cold). In the same run MKP now keeps at
 least 0.36 uA, and MKN falls below 0.1 uA for 3.7 ns in all, at R1, where the
