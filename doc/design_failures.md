@@ -381,3 +381,63 @@ load the reference moves after F2, when Ca is already sampled, by up to
 100 mV, which the converter does not take: Vr/2 would read -0.24 LSB at tt
 and +3.46 LSB at ss_cold. The load needs the reads moved to F2k - 10 ns, and
 it triples refnet's run time (35 s to 107 s at tt). Not fixed yet.
+
+## 10 Op-amp across corners
+
+**Common mode of the reference op-amp at the first (d) state.** At ss_cold
+the reset closed at R3 while both CMFB gate switches were open, the output
+common mode rose to 1.10 V, and the CMFB, which acted on the first-stage PMOS
+loads alone, drove them hard enough that the outputs fell near 0 V while the
+first stage slewed through the Miller capacitors. Vr/4 then erred by up to
+-0.78 LSB and Vr/8 by up to +0.60 LSB (refnet, ss_cold, 8 draws). The CMFB
+gate now drives the ten output sinks of each side directly (about 50 uS a
+side, no added current) and still trims the first-stage loads through MC,
+which sets the first stage's common mode. The sense capacitors grew from
+60 fF to 0.2 pF, because the twenty sink gates add about 0.2 pF to the CMFB
+gate. The largest excursion of the output common mode from R0 to the last
+reference is now a spike of 151 to 181 mV at the same reset closure, and Vr/4
+and Vr/8 are within 0.11 LSB at every corner (refnet, 8 draws at each
+corner, schematic).
+
+**PMOS Rz with its gate two Vsg below VDD.** The first tracking Rz was a
+triode PMOS whose gate sat one replica Vsg below a copy of the xp level. With
+regular-threshold output devices that gate needs about 1.8 V of stacked Vsg,
+so it sat at 8 mV at tt, Rz was nearly off, and the differential margin fell
+to -18.7 degrees (opamp_loop, tt). Low-threshold output devices made it fit,
+but at ff_hot they left the PMOS loads 0.25 V of Vds and the gain fell to
+72.8 dB. Rz is now a triode NMOS whose gate sits one replica Vgs above the
+copy of the xp level, which fits at every corner (1.25 V at ss_cold). In weak
+inversion its conductance follows the replica current as gm2 follows the
+output current, so Rz*gm2 is 2.6 at ss_cold, 3.1 at tt and 3.7 at ff_hot.
+
+**Plateau above the zero in state (d) at ff_hot.** With Rz*gm2 near 4.9 at
+ff_hot, the loop gain in state (d) after F2k+1 stayed near unity above the
+zero, so it crossed at 20.6 MHz with 49.3 degrees. A larger Miller capacitor
+alone did not move that crossing. A wider Rz (2.6 by 1 um) brought it to
+89.4 degrees.
+
+**Cascodes cut off at the input steps of R1 and R3.** At ss_cold the tail
+mirror runs about 20% above its nominal current (2.38 uA for 2 uA, against
+2.37 uA in each fold sink), and the input common-mode steps of R1 and R3
+discharge the tail node through the pair, whose current then peaks at
+7.9 uA. Both cascodes cut off, for 77 ns (MKP) and 111 ns (MKN) in all
+(refnet, ss_cold, sample 2, schematic, with the drain currents saved). The
+tail is now six units (1.5 uA) and the loads six units, so the first stage
+still draws 4.5 uA, and with the whole tail in one side that side's cascode
+keeps about 0.5 uA at ss_cold (0.75 uA nominal). The lower
+gm1 took 16 by 16 um Miller capacitors (0.52 pF) to keep the slowest
+crossing at 1.74 MHz (state (i), ss_cold). In the same run MKP now keeps at
+least 0.36 uA, and MKN falls below 0.1 uA for 3.7 ns in all, at R1, where the
+pair current still peaks at 6.8 uA. At ff_hot neither falls below 0.18 uA.
+The R1 step is a common-mode step of the summing nodes, not a slew, and is
+left open.
+
+**Transient operating point in opamp_loop.** At ss_cold the operating point
+failed gmin and source stepping under signoff's HSPICE compatibility mode and
+fell back to a transient one, which ended before the common-mode path through
+rcm (10 MOhm) had settled. The reference outputs were left near 0.65 V, where
+the reset switch has 20 kOhm and S_ug 56 kOhm, so the feedback had a pole
+near 3 MHz and the margins read 48 to 51 degrees. Nodesets at the settled
+ss_cold levels (VDD-relative where a node hangs from VDD) now give a direct
+Newton solution at tt and ss_cold and true gmin stepping at ff_hot, with the
+outputs within 2 mV of their targets.
