@@ -20,8 +20,10 @@ all: netlists cosim gates layout
 # Schematics and netlists
 # ------------------------------------------------------------------------------
 
-schematics: cells/switch_cells.py
+schematics: cells/switch_cells.py cells/comparator_sch.py cells/opamp_fd_sch.py
 	$(PYTHON) cells/switch_cells.py
+	$(PYTHON) cells/comparator_sch.py
+	$(PYTHON) cells/opamp_fd_sch.py
 
 netlists: $(NETLISTS)
 

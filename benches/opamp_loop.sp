@@ -44,6 +44,11 @@ xc top bot sky130_fd_pr__cap_mim_m3_1 W=15.62 L=15.62 MF=1
 xc top bot sky130_fd_pr__cap_mim_m3_1 W=22.2 L=22.2 MF=1
 .ends
 
+* Cx, whose kick node an inverter holds at a rail
+.subckt kick top bot
+xc top bot sky130_fd_pr__cap_mim_m3_1 W=11.0 L=11.0 MF=1
+.ends
+
 * Input capacitance of the comparator's main pair, about 120 fF a side
 .subckt comparator_load top bot
 xc top bot sky130_fd_pr__cap_mim_m3_1 W=7.5 L=7.5 MF=1
@@ -211,12 +216,14 @@ xcap1 sn_p bap_p large
 xdapp bap_p vro vdd closed_gate_lvt
 xcan1 sp_p ban_p large
 xdanp ban_p vro vdd closed_gate_lvt
+xxpp  sp_p 0 kick
+xxpn  sn_p 0 kick
 xkpp  wp_p 0 comparator_load
 xkpn  wn_p 0 comparator_load
 
 * ------------------------------------------------------------------------------
-* Integrator op-amp, integrate: Cf as feedback through S_cf, Ca at zero,
-* comparator on the outputs
+* Integrator op-amp, integrate: Cf as feedback, its top plate on the summing
+* node through S_cf, Ca at zero, comparator on the outputs
 * ------------------------------------------------------------------------------
 
 ibi   vdd   ib_i  {ibias}
@@ -224,10 +231,12 @@ xi    vdd 0 sp_i sn_i op_i on_i ib_i vref vref 0 ph1 ph2 opamp_fd
 xpi   op_i on_i wp_i wn_i xi.vcs xi.vctrl ib_i probes target=0.75
 rip   wp_i  sn_i  {rdc}
 rin   wn_i  sp_i  {rdc}
-xfip  sn_i bfp_i large
-xsfpi bfp_i wp_i vdd closed_gate_lvt
-xfin  sp_i bfn_i large
-xsfni bfn_i wn_i vdd closed_gate_lvt
+xfip  bfp_i wp_i large
+xsfpi sn_i bfp_i vdd closed_gate_lvt
+xfin  bfn_i wn_i large
+xsfni sp_i bfn_i vdd closed_gate_lvt
+xxip  sp_i 0 kick
+xxin  sn_i 0 kick
 xaip  sn_i bap_i large
 xzapi bap_i vzero_i vdd closed_gate_lvt
 xain  sp_i ban_i large

@@ -26,3 +26,12 @@ def test_comparator_schematic_is_current(tmp_path):
         shutil.copy(ROOT / "cells" / name, copy)
     subprocess.run([sys.executable, copy / "comparator_sch.py"], check=True)
     assert (copy / "comparator.sch").read_text() == (ROOT / "cells" / "comparator.sch").read_text()
+
+
+def test_opamp_schematic_is_current(tmp_path):
+    copy = tmp_path / "cells"
+    copy.mkdir()
+    for name in ("switch_cells.py", "opamp_fd_sch.py"):
+        shutil.copy(ROOT / "cells" / name, copy)
+    subprocess.run([sys.executable, copy / "opamp_fd_sch.py"], check=True)
+    assert (copy / "opamp_fd.sch").read_text() == (ROOT / "cells" / "opamp_fd.sch").read_text()
