@@ -336,7 +336,8 @@ foreach k $states
   let tcm = (tv*ti - 1)/(tv + ti + 2)
   let gain = (ac1.v(op_$k) - ac1.v(on_$k))/(ac1.v(sp_$k) - ac1.v(sn_$k))
 
-  * unity crossing, interpolated in log frequency
+  * unity crossing from above, interpolated in log frequency; a loop that
+  * starts below unity has none and prints a margin of 0
   let fu = 0
   let pm = 0
   let fcm = 0
@@ -350,14 +351,14 @@ foreach k $states
   let j = 1
   while j < n
     if fu = 0
-      if mdm[j] < 0
+      if (mdm[j] < 0) & (mdm[j-1] >= 0)
         let w = mdm[j-1]/(mdm[j-1] - mdm[j])
         let fu = exp(ln(f[j-1]) + w*(ln(f[j]) - ln(f[j-1])))
         let pm = 180 + pdm[j-1] + w*(pdm[j] - pdm[j-1])
       end
     end
     if fcm = 0
-      if mcm[j] < 0
+      if (mcm[j] < 0) & (mcm[j-1] >= 0)
         let w = mcm[j-1]/(mcm[j-1] - mcm[j])
         let fcm = exp(ln(f[j-1]) + w*(ln(f[j]) - ln(f[j-1])))
         let pmcm = 180 + pcm[j-1] + w*(pcm[j] - pcm[j-1])

@@ -441,3 +441,14 @@ near 3 MHz and the margins read 48 to 51 degrees. Nodesets at the settled
 ss_cold levels (VDD-relative where a node hangs from VDD) now give a direct
 Newton solution at tt and ss_cold and true gmin stepping at ff_hot, with the
 outputs within 2 mV of their targets.
+
+## 11 Measurement code
+
+**Phase margin of a loop below unity.** opamp_loop took the first frequency
+at which the loop gain was below unity as the crossing. A loop below unity
+at every frequency, as a broken feedback path gives, then printed a margin
+made up from the first two points (31.8 degrees on a known loop of gain 0.5),
+which a different loop could have turned into a pass. The known-answer test
+of the margin code found it. The crossing must now come from above, and such
+a loop prints 0.
+
