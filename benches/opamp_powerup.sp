@@ -6,9 +6,11 @@ opamp_powerup
 * Two copies of the analog core are held in tracking, where the reference
 * op-amp sits at unity gain through the reset switches and the integrator
 * op-amp through S_ug. The first copy starts from a 20 us supply ramp. The
-* second starts on a settled supply with all four op-amp outputs forced to VDD,
-* which cuts off both input pairs. Each copy must come back to its common-mode
-* targets with the clocks running.
+* second starts on a settled supply with every op-amp output forced near VDD,
+* which cuts off both input pairs, and with each pair 0.4 V apart, so that the
+* differential loops must recover too. Each copy must come back to its
+* common-mode targets, and to no differential output, with the clocks
+* running.
 
 .param ramp   = 20u
 .param period = {1 / 480k}
@@ -145,8 +147,9 @@ cw_ib_int    ib_int    0  20f
 xramp  vdd_ramp  vinp_ramp  vinn_ramp  vref_ramp  ph1_ramp  ph2_ramp  tracking_core
 xheld  vdd_held  vinp_held  vinn_held  vref_held  ph1_held  ph2_held  tracking_core
 
-* Worst start: every op-amp output at VDD on a settled supply
-.ic v(xheld.refp)={vdd} v(xheld.refn)={vdd} v(xheld.int_outp)={vdd} v(xheld.int_outn)={vdd}
+* Worst start: every op-amp output near VDD on a settled supply, each pair
+* 0.4 V apart
+.ic v(xheld.refp)={vdd} v(xheld.refn)={vdd - 0.4} v(xheld.int_outp)={vdd} v(xheld.int_outn)={vdd - 0.4}
 
 * ------------------------------------------------------------------------------
 * Analyses and figures
@@ -166,18 +169,18 @@ tran 100n 60u
 let t_to   = 60u
 let t_from = t_to - 1/480k
 
-* forced start, lowest output at t = 0
+* forced start at t = 0: the lower of the outputs forced to VDD, and the
+* smaller split of a pair
 let start = v(xheld.refp)[0]
-if v(xheld.refn)[0] < start
-  let start = v(xheld.refn)[0]
-end
 if v(xheld.int_outp)[0] < start
   let start = v(xheld.int_outp)[0]
 end
-if v(xheld.int_outn)[0] < start
-  let start = v(xheld.int_outn)[0]
+let split = v(xheld.refp)[0] - v(xheld.refn)[0]
+if v(xheld.int_outp)[0] - v(xheld.int_outn)[0] < split
+  let split = v(xheld.int_outp)[0] - v(xheld.int_outn)[0]
 end
 echo "powerup_forced_start_v = $&start"
+echo "powerup_forced_split_v = $&split"
 
 foreach copy ramp held
 
