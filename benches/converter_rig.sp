@@ -133,13 +133,20 @@ xcore vdd 0 vinp vinn vref ph1 ph2
 * ------------------------------------------------------------------------------
 * First transfer
 * ------------------------------------------------------------------------------
-* The residues r0 and r1 are read as the first and second strobes fire. The
-* first transfer moves the residue by -s0 Vr/2.
+* The residues r0 and r1 are read 10 ns before the first and second strobes,
+* where each is held and settled. The first transfer moves the residue by
+* -s0 Vr/2. As each strobe fires, about 500 ns later, the residue still
+* carries the kick of the strobe and of EQ's release, which is printed apart.
 
-.meas tran residue0 find par('v(xcore.int_outn) - v(xcore.int_outp)') when v(xcore.xcomp.fireb) = {0.9 * vdd} fall = 1
-.meas tran residue1 find par('v(xcore.int_outn) - v(xcore.int_outp)') when v(xcore.xcomp.fireb) = {0.9 * vdd} fall = 2
+.meas tran residue0 find par('v(xcore.int_outn) - v(xcore.int_outp)') at = {t_r0 + 1.5 * period - 10n}
+.meas tran residue1 find par('v(xcore.int_outn) - v(xcore.int_outp)') at = {t_r0 + 3.5 * period - 10n}
 .meas tran first_sign param = '(code_b9 > vdd / 2) ? 1 : -1'
 .meas tran first_transfer_error_lsb param = '(first_sign * (residue0 - residue1) - vr / 2) / lsb'
+
+.meas tran residue0_fired find par('v(xcore.int_outn) - v(xcore.int_outp)') when v(xcore.xcomp.fireb) = {0.9 * vdd} fall = 1
+.meas tran residue1_fired find par('v(xcore.int_outn) - v(xcore.int_outp)') when v(xcore.xcomp.fireb) = {0.9 * vdd} fall = 2
+.meas tran kick_at_firing0_lsb param = '(residue0_fired - residue0) / lsb'
+.meas tran kick_at_firing1_lsb param = '(residue1_fired - residue1) / lsb'
 
 * ------------------------------------------------------------------------------
 * Op-amp outputs against the rails through the conversion

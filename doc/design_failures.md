@@ -382,6 +382,18 @@ load the reference moves after F2, when Ca is already sampled, by up to
 and +3.46 LSB at ss_cold. The load needs the reads moved to F2k - 10 ns, and
 it triples refnet's run time (35 s to 107 s at tt). Not fixed yet.
 
+**First transfer read at the firing.** With the op-amp of section 10,
+first_transfer_error_lsb read +0.60 LSB at tt for code 1015 and -0.61 for
+code 8, taken from the residues at the first two firings. The residue then
+still carries the kick of the strobe and of EQ's release, which decays over
+the 500 ns before the latch fires (886.5 mV at the first firing against a
+held 884.9 mV, convert, tt, code 1015). That kick follows the residue's sign,
+so it moves no decision, and the transfer itself is a held, settled
+quantity. The residues are now read 10 ns before each strobe, which gives
+-0.198 LSB at tt for code 8 (convert, schematic). The kick at each of the two
+firings is printed as kick_at_firing0_lsb and kick_at_firing1_lsb (-0.89 and
+-0.09 LSB there).
+
 ## 10 Op-amp across corners
 
 **Common mode of the reference op-amp at the first (d) state.** At ss_cold
