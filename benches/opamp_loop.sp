@@ -287,9 +287,17 @@ xkin  wn_i 0 comparator_load
 * Analyses
 * ------------------------------------------------------------------------------
 
+.csparam ibias = {ibias}
+
 .control
 set num_threads=1
 set states = ( a r b c d f p i )
+
+* supply current of one op-amp, its IBIAS input left out
+save vdd#branch
+op
+let opamp_supply_ua = (-vdd#branch / 8 - ibias) * 1e6
+echo "opamp_supply_ua = $&opamp_supply_ua"
 
 * saved vectors
 foreach k $states
