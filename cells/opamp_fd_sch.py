@@ -27,7 +27,7 @@ LOAD_UNITS = 5
 SINK_UNITS = 10
 M2_UNITS   = 10
 
-CC_SIDE    = 14      # Miller capacitor
+CC_SIDE    = 17      # Miller capacitor
 CS_SIDE    = 9.9     # CMFB sense capacitor, 0.2 pF
 CT_SIDE    = 2.09    # CMFB target unit
 
@@ -78,8 +78,8 @@ SECOND_STAGE = (
     + units("M2N", M2_UNITS, M2_UNIT, "OUTN", "xn", "VDD", "VDD", "output unit, 10 for 2.5 uA")
     + units("MLP", SINK_UNITS, N_UNIT, "OUTP", "vctrl", "VSS", "VSS", "sink unit on the CMFB gate")
     + units("MLN", SINK_UNITS, N_UNIT, "OUTN", "vctrl", "VSS", "VSS", "sink unit on the CMFB gate")
-    + [("CCP", "cap", CC_SIDE, "zp", "OUTP", "Miller cap, 0.4 pF"),
-       ("CCN", "cap", CC_SIDE, "zn", "OUTN", "Miller cap, 0.4 pF")]
+    + [("CCP", "cap", CC_SIDE, "zp", "OUTP", "Miller cap, 0.6 pF"),
+       ("CCN", "cap", CC_SIDE, "zn", "OUTN", "Miller cap, 0.6 pF")]
 )
 
 # Rz is an NMOS in triode whose gate sits one replica Vgs above a copy of the
