@@ -31,18 +31,25 @@ build/xschem/%.spice: cells/%.sch
 	@test -s $@
 
 # ------------------------------------------------------------------------------
-# Layout: the drawn reference network core
+# Layout: the drawn reference network core and op-amp
 # ------------------------------------------------------------------------------
 
 MAGICRC = $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/layout/refnet_core.gds
+layout: build/layout/refnet_core.gds build/opamp_layout/opamp_fd.gds
 
 # Magic exits 0 whatever its script did, so the log is checked as well
 build/layout/refnet_core.gds: layout/refnet_core.tcl
 	@rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/refnet_core.tcl > refnet_core.log 2>&1
 	@grep -q "Total DRC errors found: 0" build/layout/refnet_core.log || { tail -20 build/layout/refnet_core.log; exit 1; }
+	@test -s $@
+
+# The op-amp's sizes and nets come from its netlist
+build/opamp_layout/opamp_fd.gds: layout/opamp_fd.tcl build/xschem/opamp_fd.spice
+	@rm -rf build/opamp_layout && mkdir -p build/opamp_layout
+	cd build/opamp_layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/opamp_fd.tcl > opamp_fd.log 2>&1
+	@grep -q "Total DRC errors found: 0" build/opamp_layout/opamp_fd.log || { tail -20 build/opamp_layout/opamp_fd.log; exit 1; }
 	@test -s $@
 
 layout-plot: build/layout/refnet_core.gds

@@ -1,0 +1,346 @@
+# ------------------------------------------------------------------------------
+# opamp_fd.tcl : draws the folded-cascode op-amp with its CMFB in Magic
+# ------------------------------------------------------------------------------
+
+snap internal
+drc off
+load opamp_fd
+
+# ------------------------------------------------------------------------------
+# Drawing helpers, in um
+# ------------------------------------------------------------------------------
+
+proc grid {x} { format %.3f [expr {round($x * 200) / 200.0}] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc square {layer x y side} {
+    rect $layer [expr {$x - $side / 2}] [expr {$y - $side / 2}] [expr {$x + $side / 2}] [expr {$y + $side / 2}]
+}
+
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.26
+}
+
+proc tag {name layer x y} {
+    box values [grid [expr {$x - 0.1}]]um [grid [expr {$y - 0.1}]]um [grid [expr {$x + 0.1}]]um [grid [expr {$y + 0.1}]]um
+    label $name c $layer
+}
+
+# Bounding box of one layer of a generated cell, or of the whole cell
+proc extent {cell {layer ""}} {
+    global extents
+    if {[info exists extents($cell,$layer)]} { return $extents($cell,$layer) }
+    load $cell
+    select top cell
+    set whole [box values]
+    select clear
+    if {$layer eq ""} {
+        set found $whole
+    } else {
+        box {*}$whole
+        select area $layer
+        set found [select bbox]
+        select clear
+    }
+    load opamp_fd
+    set extents($cell,$layer) [lmap v $found {expr {$v / 200.0}}]
+    return $extents($cell,$layer)
+}
+
+proc device {model args} {
+    set p [sky130::${model}_defaults]
+    foreach {key value} $args { dict set p $key $value }
+    box 0 0 0 0
+    magic::gencell sky130::$model scratch {*}$p
+    set cell [instance list celldef scratch]
+    select cell scratch
+    delete
+    return $cell
+}
+
+proc place {cell x y} {
+    box values [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0
+}
+
+# ------------------------------------------------------------------------------
+# Devices from the schematic netlist
+# ------------------------------------------------------------------------------
+# Sizes and nets are read from xschem's netlist, so that the drawing follows
+# the sizes of cells/opamp_fd_sch.py. A name written NAME/2 is one half of
+# NAME, drawn as two parallel devices of half the width.
+
+set netlist [open ../xschem/opamp_fd.spice]
+set text [string map {"\n+" " "} [read $netlist]]
+close $netlist
+
+foreach line [split $text "\n"] {
+    if {![string match X* $line]} continue
+    set words [regexp -all -inline {\S+} $line]
+    set name [string range [lindex $words 0] 1 end]
+    foreach word $words {
+        if {[regexp {^([WL])=(.*)$} $word -> key value]} { set size($key) $value }
+    }
+    if {[string match *cap_mim* [lindex $words 3]]} {
+        set cap_of($name) [list [lindex $words 1] [lindex $words 2] $size(W)]
+    } else {
+        lassign [lrange $words 1 5] d g s b model
+        set mos_of($name) [list $model $size(W) $size(L) $d $g $s $b]
+    }
+}
+
+# One generated cell for each model and size, gate contacted below
+proc mos_cell {model w l} {
+    global made
+    set key "$model $w $l"
+    if {![info exists made($key)]} {
+        set made($key) [device $model w $w l $l guard 0 topc 0 botc 1]
+    }
+    return $made($key)
+}
+
+# ------------------------------------------------------------------------------
+# Rows, bottom to top
+# ------------------------------------------------------------------------------
+# Matched sets run P N N P along their row, so that P and N share a centroid
+# to within a ninth of a pitch (exactly for the even counts of 10).
+
+proc abba {p n count} {
+    set row {}
+    for {set k 1} {$k <= $count} {incr k 2} {
+        lappend row $p$k
+        if {$k + 1 <= $count} {
+            lappend row $n$k $n[expr {$k + 1}] $p[expr {$k + 1}]
+        } else {
+            lappend row $n$k
+        }
+    }
+    return $row
+}
+
+set rows [list \
+    [list n VSS [concat MB1 MRS1 [abba MSP MSN 9] MRS2 MB2]] \
+    [list n VSS [concat MNB [abba MLP MLN 10] MC]] \
+    [list n VSS {MSU MBC MNBC MCC MNC1 MNC2 MZP MKP MKN MZN MRZ}] \
+    [list n VSS {MD1AN MD1BN MD1CN MD1DN MD1EN
+                 MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN
+                 MD2EN MD2DN MD2CN MD2BN MD2AN}] \
+    [list p VDD [concat MRD [abba M2P M2N 10]]] \
+    [list p VDD [concat MPB MPT1 MPT2 MPT3 MPT4 [abba MTP MTN 5] MPT5 MPT6 MPT7 MPT8 MPC MPN1 MPN2 MRP]] \
+    [list p VDD {MD1AP MD1BP MD1CP MD1DP MD1EP
+                 MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP
+                 MD2EP MD2DP MD2CP MD2BP MD2AP}] \
+    [list p tail {M1P/2 M1N/2 M1N/2 M1P/2}] \
+]
+
+# Capacitors in one row, P side mirrored about the centre by the N side
+# Every device of the netlist is drawn exactly once
+set listed [lsort [concat {*}[lmap row $rows {lmap e [lindex $row 2] {lindex [split $e /] 0}}]]]
+set expected [lsort [concat [array names mos_of] [array names mos_of M1?]]]
+if {$listed ne $expected} { error "rows differ from the netlist: $listed" }
+
+set caps {CD1 CCP CSP CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1 CSN CCN CD2}
+
+# ------------------------------------------------------------------------------
+# Floor plan
+# ------------------------------------------------------------------------------
+# Each row is a band: its gate tracks, the devices, a body tap, then its
+# source and drain tracks, all on met2. A net on more than one track gets a
+# met3 column right of the block, with a via2 on each of its tracks.
+
+set track     0.6
+set gap       1.2
+set band_gap  3.0
+set left      2.0
+
+set drawn {}
+set y 0.0
+set band 0
+foreach row $rows {
+    lassign $row kind body names
+
+    # Devices and their nets
+    set places {}
+    set x $left
+    set gate_nets {}
+    set side_nets [list $body]
+    set top 0.0
+    set bottom 0.0
+    foreach entry $names {
+        set name [lindex [split $entry /] 0]
+        lassign $mos_of($name) model w l d g s b
+        if {[string match */2 $entry]} { set w [expr {$w / 2.0}] }
+        set cell [mos_cell $model $w $l]
+        lassign [extent $cell] cx1 cy1 cx2 cy2
+        lassign [extent $cell [expr {$kind eq "n" ? "ndiffc" : "pdiffc"}]] dx1 dy1 dx2 dy2
+        lassign [extent $cell polycont] px1 py1 px2 py2
+        set middle [expr {($dy1 + $dy2) / 2}]
+        set xc [expr {$x - $cx1}]
+        lappend places [list $cell $xc $middle [expr {$dx1 + 0.085}] [expr {$dx2 - 0.085}] [expr {($py1 + $py2) / 2}] $d $g $s]
+        set bottom [expr {min($bottom, $cy1 - $middle)}]
+        set top [expr {max($top, $cy2 - $middle)}]
+        if {[lsearch $gate_nets $g] < 0} { lappend gate_nets $g }
+        foreach net [list $s $d] { if {[lsearch $side_nets $net] < 0} { lappend side_nets $net } }
+        set x [expr {$xc + $cx2 + $gap}]
+    }
+    set right [expr {$x - $gap}]
+
+    # Gate tracks, then the row, tap and side tracks
+    foreach net $gate_nets {
+        set y [expr {$y + $track}]
+        lappend tracks($net) [list $band g $y]
+        set gate_y($band,$net) $y
+    }
+    set y_row [expr {$y + $track - $bottom}]
+    set y_tap [expr {$y_row + $top + 0.8}]
+    set y [expr {$y_tap + 0.5}]
+    foreach net $side_nets {
+        set y [expr {$y + $track}]
+        lappend tracks($net) [list $band s $y]
+        set track_y($band,$net) $y
+    }
+
+    # Devices, straps up to the side tracks and down to the gate tracks
+    foreach item $places {
+        lassign $item cell xc middle sx1 sx2 pad d g s
+        place $cell $xc [expr {$y_row - $middle}]
+        foreach net [list $s $d] xs [list [expr {$xc + $sx1}] [expr {$xc + $sx2}]] {
+            rect metal1 [expr {$xs - 0.115}] $y_row [expr {$xs + 0.115}] [expr {$track_y($band,$net) + 0.16}]
+            via1 $xs $track_y($band,$net)
+            lappend users($band,s,$net) $xs
+        }
+        set yp [expr {$y_row - $middle + $pad}]
+        rect metal1 [expr {$xc - 0.13}] [expr {$gate_y($band,$g) - 0.16}] [expr {$xc + 0.13}] $yp
+        via1 $xc $gate_y($band,$g)
+        lappend users($band,g,$g) $xc
+    }
+
+    # Body tap along the row, tied at both ends to the body track
+    set t1 [expr {$left - 1.2}]
+    set t2 [expr {$right + 1.2}]
+    if {$kind eq "n"} {
+        rect psd $t1 [expr {$y_tap - 0.35}] $t2 [expr {$y_tap + 0.35}]
+        set contact psc
+    } else {
+        rect nsd $t1 [expr {$y_tap - 0.35}] $t2 [expr {$y_tap + 0.35}]
+        rect nwell [expr {$t1 - 0.5}] [expr {$y_row + $bottom}] [expr {$t2 + 0.5}] [expr {$y_tap + 0.85}]
+        set contact nsc
+    }
+    rect locali $t1 [expr {$y_tap - 0.3}] $t2 [expr {$y_tap + 0.3}]
+    for {set xt [expr {$t1 + 0.3}]} {$xt < $t2 - 0.2} {set xt [expr {$xt + 1.0}]} {
+        square $contact $xt $y_tap 0.17
+    }
+    foreach xt [list [expr {$t1 + 0.3}] [expr {$t2 - 0.3}]] {
+        square mcon $xt $y_tap 0.17
+        rect metal1 [expr {$xt - 0.15}] [expr {$y_tap - 0.2}] [expr {$xt + 0.15}] [expr {$track_y($band,$body) + 0.16}]
+        via1 $xt $track_y($band,$body)
+        lappend users($band,s,$body) $xt
+    }
+
+    set y [expr {$y + $band_gap}]
+    set extent_x($band) [list [expr {$t1 - 0.5}] [expr {$t2 + 0.5}]]
+    incr band
+}
+
+# ------------------------------------------------------------------------------
+# Capacitors
+# ------------------------------------------------------------------------------
+# Each plate leaves on met3 straight down to its track below the row: the
+# bottom from the plate's lower edge, the top through met4 and a via3 left of
+# the plate.
+
+set cap_bottom [expr {$y + 1.0}]
+set cap_nets {}
+foreach name $caps {
+    lassign $cap_of($name) top bottom side
+    foreach net [list $top $bottom] { if {[lsearch $cap_nets $net] < 0} { lappend cap_nets $net } }
+}
+foreach net $cap_nets {
+    set y [expr {$y + $track}]
+    lappend tracks($net) [list $band s $y]
+    set track_y($band,$net) $y
+}
+set y_plates [expr {$y + 3.0}]
+
+if {[lsort $caps] ne [lsort [array names cap_of]]} { error "capacitors differ from the netlist" }
+
+set x [expr {$left + 2.0}]
+foreach name $caps {
+    lassign $cap_of($name) top bottom side
+    set cell [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+    lassign [extent $cell metal3] mx1 my1 mx2 my2
+    lassign [extent $cell mimcapcontact] kx1 ky1 kx2 ky2
+    set xc [expr {$x - $mx1}]
+    set yc [expr {$y_plates - $my1}]
+    place $cell $xc $yc
+
+    set xb [expr {$xc + $mx2 - 0.5}]
+    rect metal3 [expr {$xb - 0.2}] [expr {$track_y($band,$bottom) - 0.2}] [expr {$xb + 0.2}] [expr {$yc + $my1 + 0.3}]
+    square via2 $xb $track_y($band,$bottom) 0.28
+    lappend users($band,s,$bottom) $xb
+
+    set xt [expr {$xc + $mx1 - 1.8}]
+    set ym [expr {$yc + ($ky1 + $ky2) / 2}]
+    rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
+    square via3 $xt $ym 0.32
+    rect metal3 [expr {$xt - 0.2}] [expr {$track_y($band,$top) - 0.2}] [expr {$xt + 0.2}] [expr {$ym + 0.2}]
+    square via2 $xt $track_y($band,$top) 0.28
+    lappend users($band,s,$top) $xt
+
+    set x [expr {$xc + $mx2 + 3.5}]
+}
+set extent_x($band) [list 0 $x]
+incr band
+
+# ------------------------------------------------------------------------------
+# Tracks, columns and port labels
+# ------------------------------------------------------------------------------
+
+set block_x 0
+for {set k 0} {$k < $band} {incr k} {
+    set block_x [expr {max($block_x, [lindex $extent_x($k) 1])}]
+}
+set column_x [expr {$block_x + 2.0}]
+
+set ports {VDD VSS INP INN OUTP OUTN IBIAS VCMA VCMB VCMC PH1 PH2}
+foreach net [lsort [array names tracks]] {
+    set joined [expr {[llength $tracks($net)] > 1}]
+    if {$joined} {
+        set xcol $column_x
+        set column_x [expr {$column_x + 1.0}]
+        set ys [lmap t $tracks($net) {lindex $t 2}]
+        rect metal3 [expr {$xcol - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
+            [expr {$xcol + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+    }
+    set first 1
+    foreach t $tracks($net) {
+        lassign $t k where yt
+        set xs $users($k,$where,$net)
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
+        if {$joined} {
+            set x2 [expr {$xcol + 0.3}]
+            square via2 $xcol $yt 0.28
+        }
+        rect metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
+        if {$first && [lsearch $ports $net] >= 0} { tag $net metal2 [expr {$x1 + 0.2}] $yt }
+        set first 0
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+drc on
+drc check
+drc catchup
+drc count total
+gds write opamp_fd.gds
+quit -noprompt
