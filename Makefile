@@ -52,8 +52,9 @@ build/opamp_layout/opamp_fd.gds: layout/opamp_fd.tcl build/xschem/opamp_fd.spice
 	@grep -q "Total DRC errors found: 0" build/opamp_layout/opamp_fd.log || { tail -20 build/opamp_layout/opamp_fd.log; exit 1; }
 	@test -s $@
 
-layout-plot: build/layout/refnet_core.gds
+layout-plot: build/layout/refnet_core.gds build/opamp_layout/opamp_fd.gds
 	$(PYTHON_EXE) layout/plot_layout.py build/layout/refnet_core.gds doc/plots/refnet_core_layout.png
+	$(PYTHON_EXE) layout/plot_layout.py build/opamp_layout/opamp_fd.gds doc/plots/opamp_fd_layout.png
 
 # ------------------------------------------------------------------------------
 # Logic: Verilator library for d_cosim and the gate-level netlist

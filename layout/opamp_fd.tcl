@@ -124,27 +124,30 @@ proc abba {p n count} {
 }
 
 set rows [list \
-    [list n VSS [concat MB1 MRS1 [abba MSP MSN 9] MRS2 MB2]] \
-    [list n VSS [concat MNB [abba MLP MLN 10] MC]] \
-    [list n VSS {MSU MBC MNBC MCC MNC1 MNC2 MZP MKP MKN MZN MRZ}] \
     [list n VSS {MD1AN MD1BN MD1CN MD1DN MD1EN
                  MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN
                  MD2EN MD2DN MD2CN MD2BN MD2AN}] \
-    [list p VDD [concat MRD [abba M2P M2N 10]]] \
+    [list n VSS [concat MNB [abba MLP MLN 10] MC]] \
+    [list n VSS [concat MB1 MRS1 [abba MSP MSN 9] MRS2 MB2]] \
+    [list n VSS {MSU MBC MNBC MCC MNC1 MNC2 MZP MKP MKN MZN MRZ}] \
+    [list p tail {M1P/2 M1N/2 M1N/2 M1P/2}] \
     [list p VDD [concat MPB MPT1 MPT2 MPT3 MPT4 [abba MTP MTN 5] MPT5 MPT6 MPT7 MPT8 MPC MPN1 MPN2 MRP]] \
+    [list p VDD [concat MRD [abba M2P M2N 10]]] \
     [list p VDD {MD1AP MD1BP MD1CP MD1DP MD1EP
                  MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP
                  MD2EP MD2DP MD2CP MD2BP MD2AP}] \
-    [list p tail {M1P/2 M1N/2 M1N/2 M1P/2}] \
 ]
 
-# Capacitors in one row, P side mirrored about the centre by the N side
 # Every device of the netlist is drawn exactly once
 set listed [lsort [concat {*}[lmap row $rows {lmap e [lindex $row 2] {lindex [split $e /] 0}}]]]
 set expected [lsort [concat [array names mos_of] [array names mos_of M1?]]]
 if {$listed ne $expected} { error "rows differ from the netlist: $listed" }
 
-set caps {CD1 CCP CSP CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1 CSN CCN CD2}
+# Capacitors in two rows, each P side mirrored about the centre by the N side
+set cap_rows {
+    {CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1}
+    {CD1 CCP CSP CSN CCN CD2}
+}
 
 # ------------------------------------------------------------------------------
 # Floor plan
@@ -153,7 +156,7 @@ set caps {CD1 CCP CSP CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN
 # source and drain tracks, all on met2. A net on more than one track gets a
 # met3 column right of the block, with a via2 on each of its tracks.
 
-set track     0.6
+set track     1.0
 set gap       1.2
 set band_gap  3.0
 set left      2.0
@@ -250,52 +253,57 @@ foreach row $rows {
 # ------------------------------------------------------------------------------
 # Capacitors
 # ------------------------------------------------------------------------------
-# Each plate leaves on met3 straight down to its track below the row: the
-# bottom from the plate's lower edge, the top through met4 and a via3 left of
-# the plate.
+# Each row is a band like the device rows. Each plate leaves on met3 straight
+# down to its track below the row: the bottom from the plate's lower edge,
+# the top through met4 and a via3 left of the plate, clear of the MIM keep-out.
 
-set cap_bottom [expr {$y + 1.0}]
-set cap_nets {}
-foreach name $caps {
-    lassign $cap_of($name) top bottom side
-    foreach net [list $top $bottom] { if {[lsearch $cap_nets $net] < 0} { lappend cap_nets $net } }
-}
-foreach net $cap_nets {
-    set y [expr {$y + $track}]
-    lappend tracks($net) [list $band s $y]
-    set track_y($band,$net) $y
-}
-set y_plates [expr {$y + 3.0}]
-
+set caps [concat {*}$cap_rows]
 if {[lsort $caps] ne [lsort [array names cap_of]]} { error "capacitors differ from the netlist" }
 
-set x [expr {$left + 2.0}]
-foreach name $caps {
-    lassign $cap_of($name) top bottom side
-    set cell [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
-    lassign [extent $cell metal3] mx1 my1 mx2 my2
-    lassign [extent $cell mimcapcontact] kx1 ky1 kx2 ky2
-    set xc [expr {$x - $mx1}]
-    set yc [expr {$y_plates - $my1}]
-    place $cell $xc $yc
+foreach names $cap_rows {
+    set cap_nets {}
+    foreach name $names {
+        lassign $cap_of($name) top bottom side
+        foreach net [list $top $bottom] { if {[lsearch $cap_nets $net] < 0} { lappend cap_nets $net } }
+    }
+    foreach net $cap_nets {
+        set y [expr {$y + $track}]
+        lappend tracks($net) [list $band s $y]
+        set track_y($band,$net) $y
+    }
+    set y_plates [expr {$y + 3.0}]
+    set y_high $y_plates
 
-    set xb [expr {$xc + $mx2 - 0.5}]
-    rect metal3 [expr {$xb - 0.2}] [expr {$track_y($band,$bottom) - 0.2}] [expr {$xb + 0.2}] [expr {$yc + $my1 + 0.3}]
-    square via2 $xb $track_y($band,$bottom) 0.28
-    lappend users($band,s,$bottom) $xb
+    set x [expr {$left + 2.0}]
+    foreach name $names {
+        lassign $cap_of($name) top bottom side
+        set cell [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
+        lassign [extent $cell metal3] mx1 my1 mx2 my2
+        lassign [extent $cell mimcapcontact] kx1 ky1 kx2 ky2
+        set xc [expr {$x - $mx1}]
+        set yc [expr {$y_plates - $my1}]
+        place $cell $xc $yc
+        set y_high [expr {max($y_high, $yc + $my2)}]
 
-    set xt [expr {$xc + $mx1 - 1.8}]
-    set ym [expr {$yc + ($ky1 + $ky2) / 2}]
-    rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
-    square via3 $xt $ym 0.32
-    rect metal3 [expr {$xt - 0.2}] [expr {$track_y($band,$top) - 0.2}] [expr {$xt + 0.2}] [expr {$ym + 0.2}]
-    square via2 $xt $track_y($band,$top) 0.28
-    lappend users($band,s,$top) $xt
+        set xb [expr {$xc + $mx2 - 0.5}]
+        rect metal3 [expr {$xb - 0.2}] [expr {$track_y($band,$bottom) - 0.2}] [expr {$xb + 0.2}] [expr {$yc + $my1 + 0.3}]
+        square via2 $xb $track_y($band,$bottom) 0.28
+        lappend users($band,s,$bottom) $xb
 
-    set x [expr {$xc + $mx2 + 3.5}]
+        set xt [expr {$xc + $mx1 - 1.8}]
+        set ym [expr {$yc + ($ky1 + $ky2) / 2}]
+        rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
+        square via3 $xt $ym 0.32
+        rect metal3 [expr {$xt - 0.2}] [expr {$track_y($band,$top) - 0.2}] [expr {$xt + 0.2}] [expr {$ym + 0.2}]
+        square via2 $xt $track_y($band,$top) 0.28
+        lappend users($band,s,$top) $xt
+
+        set x [expr {$xc + $mx2 + 3.5}]
+    }
+    set extent_x($band) [list 0 $x]
+    set y [expr {$y_high + $band_gap}]
+    incr band
 }
-set extent_x($band) [list 0 $x]
-incr band
 
 # ------------------------------------------------------------------------------
 # Tracks, columns and port labels
@@ -312,7 +320,7 @@ foreach net [lsort [array names tracks]] {
     set joined [expr {[llength $tracks($net)] > 1}]
     if {$joined} {
         set xcol $column_x
-        set column_x [expr {$column_x + 1.0}]
+        set column_x [expr {$column_x + 2.0}]
         set ys [lmap t $tracks($net) {lindex $t 2}]
         rect metal3 [expr {$xcol - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
             [expr {$xcol + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
