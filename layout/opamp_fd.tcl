@@ -162,6 +162,7 @@ set band_gap  3.0
 set left      2.0
 
 set drawn {}
+set blocked {}
 set y 0.0
 set band 0
 foreach row $rows {
@@ -266,6 +267,7 @@ foreach names $cap_rows {
         lassign $cap_of($name) top bottom side
         foreach net [list $top $bottom] { if {[lsearch $cap_nets $net] < 0} { lappend cap_nets $net } }
     }
+    set y_first [expr {$y + $track}]
     foreach net $cap_nets {
         set y [expr {$y + $track}]
         lappend tracks($net) [list $band s $y]
@@ -301,6 +303,7 @@ foreach names $cap_rows {
         set x [expr {$xc + $mx2 + 3.5}]
     }
     set extent_x($band) [list 0 $x]
+    lappend blocked [list 0 $x [expr {$y_first - 0.6}] [expr {$y_high + 0.5}]]
     set y [expr {$y_high + $band_gap}]
     incr band
 }
@@ -309,32 +312,53 @@ foreach names $cap_rows {
 # Tracks, columns and port labels
 # ------------------------------------------------------------------------------
 
-set block_x 0
-for {set k 0} {$k < $band} {incr k} {
-    set block_x [expr {max($block_x, [lindex $extent_x($k) 1])}]
+# A net on more than one track gets one met3 column at the mean of its users,
+# moved to the nearest place that clears the other columns and the capacitor
+# rows, so that its tracks stay short.
+proc column_free {x y1 y2} {
+    global columns blocked
+    foreach c $columns {
+        lassign $c xc c1 c2
+        if {abs($x - $xc) < 1.0 && $y1 < $c2 + 0.5 && $y2 > $c1 - 0.5} { return 0 }
+    }
+    foreach b $blocked {
+        lassign $b bx1 bx2 by1 by2
+        if {$x > $bx1 - 0.5 && $x < $bx2 + 0.5 && $y1 < $by2 && $y2 > $by1} { return 0 }
+    }
+    return 1
 }
-set column_x [expr {$block_x + 2.0}]
 
+set columns {}
 set ports {VDD VSS INP INN OUTP OUTN IBIAS VCMA VCMB VCMC PH1 PH2}
 foreach net [lsort [array names tracks]] {
     set joined [expr {[llength $tracks($net)] > 1}]
     if {$joined} {
-        set xcol $column_x
-        set column_x [expr {$column_x + 2.0}]
         set ys [lmap t $tracks($net) {lindex $t 2}]
-        rect metal3 [expr {$xcol - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] \
-            [expr {$xcol + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set y1 [expr {[tcl::mathfunc::min {*}$ys] - 0.2}]
+        set y2 [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+        set all {}
+        foreach t $tracks($net) {
+            lassign $t k where yt
+            lappend all {*}$users($k,$where,$net)
+        }
+        set want [expr {round(2.0 * [::tcl::mathop::+ {*}$all] / [llength $all]) / 2.0}]
+        for {set step 0} {$step < 400} {incr step} {
+            set xcol [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
+            if {[column_free $xcol $y1 $y2]} break
+        }
+        lappend columns [list $xcol $y1 $y2]
+        rect metal3 [expr {$xcol - 0.2}] $y1 [expr {$xcol + 0.2}] $y2
     }
     set first 1
     foreach t $tracks($net) {
         lassign $t k where yt
         set xs $users($k,$where,$net)
-        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
-        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
         if {$joined} {
-            set x2 [expr {$xcol + 0.3}]
+            lappend xs $xcol
             square via2 $xcol $yt 0.28
         }
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.4}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.4}]
         rect metal2 $x1 [expr {$yt - 0.15}] $x2 [expr {$yt + 0.15}]
         if {$first && [lsearch $ports $net] >= 0} { tag $net metal2 [expr {$x1 + 0.2}] $yt }
         set first 0
