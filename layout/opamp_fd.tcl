@@ -124,18 +124,18 @@ proc abba {p n count} {
 }
 
 set rows [list \
-    [list n VSS {MD1AN MD1BN MD1CN MD1DN MD1EN
-                 MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN
-                 MD2EN MD2DN MD2CN MD2BN MD2AN}] \
-    [list n VSS [concat MNB [abba MLP MLN 10] MC]] \
     [list n VSS [concat MB1 MRS1 [abba MSP MSN 9] MRS2 MB2]] \
-    [list n VSS {MSU MBC MNBC MCC MNC1 MNC2 MZP MKP MKN MZN MRZ}] \
+    [list n VSS {MSU MBC MNBC MCC MNC1 MNC2 MKP MKN MRZ}] \
     [list p tail {M1P/2 M1N/2 M1N/2 M1P/2}] \
     [list p VDD [concat MPB MPT1 MPT2 MPT3 MPT4 [abba MTP MTN 5] MPT5 MPT6 MPT7 MPT8 MPC MPN1 MPN2 MRP]] \
     [list p VDD [concat MRD [abba M2P M2N 10]]] \
+    [list n VSS [concat MNB MZP [abba MLP MLN 10] MZN MC]] \
     [list p VDD {MD1AP MD1BP MD1CP MD1DP MD1EP
                  MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP
                  MD2EP MD2DP MD2CP MD2BP MD2AP}] \
+    [list n VSS {MD1AN MD1BN MD1CN MD1DN MD1EN
+                 MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN
+                 MD2EN MD2DN MD2CN MD2BN MD2AN}] \
 ]
 
 # Every device of the netlist is drawn exactly once
@@ -145,8 +145,8 @@ if {$listed ne $expected} { error "rows differ from the netlist: $listed" }
 
 # Capacitors in two rows, each P side mirrored about the centre by the N side
 set cap_rows {
-    {CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1}
     {CD1 CCP CSP CSN CCN CD2}
+    {CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1}
 }
 
 # ------------------------------------------------------------------------------
