@@ -157,7 +157,7 @@ set cap_rows {
 # met3 column right of the block, with a via2 on each of its tracks.
 
 set track     1.0
-set gap       1.2
+set gap       0.7
 set band_gap  3.0
 set left      2.0
 
