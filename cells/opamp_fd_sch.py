@@ -21,13 +21,13 @@ P_UNIT = ("p", 1, 1)
 LOAD_UNIT = ("p", 1, 2)
 M2_UNIT = ("p", 1.6, 1)
 
-TAIL_UNITS = 8
+TAIL_UNITS = 6
 FOLD_UNITS = 9
-LOAD_UNITS = 5
+LOAD_UNITS = 6
 SINK_UNITS = 10
 M2_UNITS   = 10
 
-CC_SIDE    = 17      # Miller capacitor
+CC_SIDE    = 16      # Miller capacitor
 CS_SIDE    = 9.9     # CMFB sense capacitor, 0.2 pF
 CT_SIDE    = 2.09    # CMFB target unit
 
@@ -49,7 +49,7 @@ BIAS = (
        ("MNB", "n", 1, 2, "nbd", "IBIAS", "VSS", "VSS", "one unit, 0.25 uA"),
        ("MNBC", "n", 1, 1, "vbp", "vcn", "nbd", "VSS", "same Vds as the sinks"),
        ("MPB", "p", 1, 1, "vbp", "vbp", "VDD", "VDD", "tail bias diode, one unit")]
-    + units("MPT", TAIL_UNITS, P_UNIT, "tail", "vbp", "VDD", "VDD", "tail unit, 8 for 2 uA")
+    + units("MPT", TAIL_UNITS, P_UNIT, "tail", "vbp", "VDD", "VDD", f"tail unit, {TAIL_UNITS} for {TAIL_UNITS / 4:g} uA")
     + [("MPN1", "p", 1, 1, "vcnm", "vbp", "VDD", "VDD", "two units in series, about 0.12 uA"),
        ("MPN2", "p", 1, 1, "vcn", "vbp", "vcnm", "VDD", "two units in series, about 0.12 uA"),
        ("MNC1", "n", 1, 1, "vcn", "vcn", "vcns", "VSS", "cascode replica"),
@@ -63,12 +63,12 @@ BIAS = (
 FIRST_STAGE = (
     [("M1P", "plvt", 16, 1, "fp", "INP", "tail", "tail", "own well, wide for gm/Id"),
      ("M1N", "plvt", 16, 1, "fn", "INN", "tail", "tail", "own well, wide for gm/Id")]
-    + units("MSP", FOLD_UNITS, N_UNIT, "fp", "IBIAS", "VSS", "VSS", "fold sink unit, 9 for 2.25 uA")
-    + units("MSN", FOLD_UNITS, N_UNIT, "fn", "IBIAS", "VSS", "VSS", "fold sink unit, 9 for 2.25 uA")
+    + units("MSP", FOLD_UNITS, N_UNIT, "fp", "IBIAS", "VSS", "VSS", f"fold sink unit, {FOLD_UNITS} for {FOLD_UNITS / 4:g} uA")
+    + units("MSN", FOLD_UNITS, N_UNIT, "fn", "IBIAS", "VSS", "VSS", f"fold sink unit, {FOLD_UNITS} for {FOLD_UNITS / 4:g} uA")
     + [("MKP", "n", 1, 1, "xp", "vcn", "fp", "VSS", "NMOS cascode, L=1 for gain"),
        ("MKN", "n", 1, 1, "xn", "vcn", "fn", "VSS", "NMOS cascode, L=1 for gain")]
-    + units("MTP", LOAD_UNITS, LOAD_UNIT, "xp", "vbpc", "VDD", "VDD", "load unit, 5 for 1.25 uA")
-    + units("MTN", LOAD_UNITS, LOAD_UNIT, "xn", "vbpc", "VDD", "VDD", "load unit, 5 for 1.25 uA")
+    + units("MTP", LOAD_UNITS, LOAD_UNIT, "xp", "vbpc", "VDD", "VDD", f"load unit, {LOAD_UNITS} for {LOAD_UNITS / 4:g} uA")
+    + units("MTN", LOAD_UNITS, LOAD_UNIT, "xn", "vbpc", "VDD", "VDD", f"load unit, {LOAD_UNITS} for {LOAD_UNITS / 4:g} uA")
 )
 
 # The CMFB gate vctrl drives the output sinks directly, about 50 uS a side, and
@@ -78,8 +78,8 @@ SECOND_STAGE = (
     + units("M2N", M2_UNITS, M2_UNIT, "OUTN", "xn", "VDD", "VDD", "output unit, 10 for 2.5 uA")
     + units("MLP", SINK_UNITS, N_UNIT, "OUTP", "vctrl", "VSS", "VSS", "sink unit on the CMFB gate")
     + units("MLN", SINK_UNITS, N_UNIT, "OUTN", "vctrl", "VSS", "VSS", "sink unit on the CMFB gate")
-    + [("CCP", "cap", CC_SIDE, "zp", "OUTP", "Miller cap, 0.6 pF"),
-       ("CCN", "cap", CC_SIDE, "zn", "OUTN", "Miller cap, 0.6 pF")]
+    + [("CCP", "cap", CC_SIDE, "zp", "OUTP", "Miller cap, 0.52 pF"),
+       ("CCN", "cap", CC_SIDE, "zn", "OUTN", "Miller cap, 0.52 pF")]
 )
 
 # Rz is an NMOS in triode whose gate sits one replica Vgs above a copy of the

@@ -110,7 +110,15 @@ proc mos_cell {model w l} {
 # Matched sets run P N N P along their row, so that P and N share a centroid
 # to within a ninth of a pitch (exactly for the even counts of 10).
 
-proc abba {p n count} {
+# Units of one set, in order of their number
+proc members {prefix} {
+    global mos_of
+    set found [lsearch -all -inline -regexp [array names mos_of] "^${prefix}\\d+\$"]
+    return [lsort -dictionary $found]
+}
+
+proc abba {p n} {
+    set count [llength [members $p]]
     set row {}
     for {set k 1} {$k <= $count} {incr k 2} {
         lappend row $p$k
@@ -123,13 +131,17 @@ proc abba {p n count} {
     return $row
 }
 
+# Tail units split on both sides of the loads
+set tail_units [members MPT]
+set half [expr {[llength $tail_units] / 2}]
+
 set rows [list \
-    [list n VSS [concat MB1 MRS1 [abba MSP MSN 9] MRS2 MB2]] \
+    [list n VSS [concat MB1 MRS1 [abba MSP MSN] MRS2 MB2]] \
     [list n VSS {MSU MBC MNBC MCC MNC1 MNC2 MKP MKN MRZ}] \
     [list p tail {M1P/2 M1N/2 M1N/2 M1P/2}] \
-    [list p VDD [concat MPB MPT1 MPT2 MPT3 MPT4 [abba MTP MTN 5] MPT5 MPT6 MPT7 MPT8 MPC MPN1 MPN2 MRP]] \
-    [list p VDD [concat MRD [abba M2P M2N 10]]] \
-    [list n VSS [concat MNB MZP [abba MLP MLN 10] MZN MC]] \
+    [list p VDD [concat MPB [lrange $tail_units 0 $half-1] [abba MTP MTN] [lrange $tail_units $half end] MPC MPN1 MPN2 MRP]] \
+    [list p VDD [concat MRD [abba M2P M2N]]] \
+    [list n VSS [concat MNB MZP [abba MLP MLN] MZN MC]] \
     [list p VDD {MD1AP MD1BP MD1CP MD1DP MD1EP
                  MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP
                  MD2EP MD2DP MD2CP MD2BP MD2AP}] \
