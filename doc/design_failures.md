@@ -304,3 +304,36 @@ schematic: refnet_zero at tt gives worst residuals from 5.3 to 229.8 uV over
 extracted loads added to each top and bottom plate keeps the schematic's
 spread (25.0 to 108.9 uV over 8 draws), so the loads to VSS are not the
 cause. The cause is not found yet, and reference_zero_residual stays unmet.
+
+## 9 Op-amp layout (opamp_fd)
+
+**MIM keep-out around the top plate wire.** The first drawing took each
+capacitor's top plate down on met3 1.0 um left of the plate, and Magic found
+218 capm.11 errors (unrelated met3 within 1.34 um of a MIM). The wire now
+leaves 1.8 um left of the plate. Band n-wells that started 0.1 um above the
+device wells left notches between units (49 nwell.2a errors); the band well
+now starts at the lowest device well.
+
+**Every track to one channel.** In the first drawing every net that needed a
+column ran on met2 to a channel of met3 columns right of the widest row, and
+the capacitors sat in one row 230 um wide, so every such track ran the full
+width of the block. The fold nodes carried 135 fF and 116 fF, the
+first-stage outputs 138 fF and 123 fF, with 26 fF between xp and xn and
+35 fF between fp and fn. opamp_loop with the main line's deck gave 33.4
+degrees at ss_cold (extracted) against 49.8 on the schematic. Splitting the
+capacitors into two rows, a 1.0 um track pitch and a 2.0 um column pitch
+gave 35.4 degrees. Each net's column now stands at the mean of its users,
+clear of the other columns and of the capacitor rows, so its tracks stay
+short. The fold nodes fell to about 34 fF and the first-stage outputs to
+about 40 fF.
+
+**Phase margin left to the wiring.** With the schematic's own caps replaced
+one group at a time by the extracted ones (opamp_loop of branch opamp,
+ff_hot, schematic plus extracted capacitors, with 17 um Miller capacitors
+and 8 tail units), the caps on fp, fn, tail, xp
+and xn alone took state (r) from 66.0 to 58.3 degrees, the whole loss, and
+those on the bias nets alone to 64.5. Rows ordered so that the fold, output
+and Rz nets stay local and devices 0.7 um apart gave little more. With the
+sizes of branch opamp (tail 6, loads 6, 16 um Miller capacitors) the
+extracted op-amp keeps 55.9 degrees at tt, 56.4 at ss_cold and 57.3 at
+ff_hot, 5 to 6 degrees below the schematic.
