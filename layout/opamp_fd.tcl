@@ -108,7 +108,8 @@ proc mos_cell {model w l} {
 # Rows, bottom to top
 # ------------------------------------------------------------------------------
 # Matched sets run P N N P along their row, so that P and N share a centroid
-# to within a ninth of a pitch (exactly for the even counts of 10).
+# exactly for even counts and to within a ninth of a pitch for the nine fold
+# sinks.
 
 # Units of one set, in order of their number
 proc members {prefix} {
@@ -166,14 +167,13 @@ set cap_rows {
 # ------------------------------------------------------------------------------
 # Each row is a band: its gate tracks, the devices, a body tap, then its
 # source and drain tracks, all on met2. A net on more than one track gets a
-# met3 column right of the block, with a via2 on each of its tracks.
+# met3 column, with a via2 on each of its tracks.
 
 set track     1.0
 set gap       0.7
 set band_gap  3.0
 set left      2.0
 
-set drawn {}
 set blocked {}
 set y 0.0
 set band 0
@@ -259,7 +259,6 @@ foreach row $rows {
     }
 
     set y [expr {$y + $band_gap}]
-    set extent_x($band) [list [expr {$t1 - 0.5}] [expr {$t2 + 0.5}]]
     incr band
 }
 
@@ -314,7 +313,6 @@ foreach names $cap_rows {
 
         set x [expr {$xc + $mx2 + 3.5}]
     }
-    set extent_x($band) [list 0 $x]
     lappend blocked [list 0 $x [expr {$y_first - 0.6}] [expr {$y_high + 0.5}]]
     set y [expr {$y_high + $band_gap}]
     incr band
@@ -358,6 +356,7 @@ foreach net [lsort [array names tracks]] {
             set xcol [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
             if {[column_free $xcol $y1 $y2]} break
         }
+        if {$step == 400} { error "no place for the column of $net" }
         lappend columns [list $xcol $y1 $y2]
         rect metal3 [expr {$xcol - 0.2}] $y1 [expr {$xcol + 0.2}] $y2
     }
