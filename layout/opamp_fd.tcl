@@ -158,8 +158,8 @@ if {$listed ne $expected} { error "rows differ from the netlist: $listed" }
 
 # Capacitors in two rows, each P side mirrored about the centre by the N side
 set cap_rows {
-    {CD1 CCP CSP CSN CCN CD2}
     {CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1}
+    {CD1 CCP CSP CSN CCN CD2}
 }
 
 # ------------------------------------------------------------------------------
@@ -272,11 +272,20 @@ foreach row $rows {
 set caps [concat {*}$cap_rows]
 if {[lsort $caps] ne [lsort [array names cap_of]]} { error "capacitors differ from the netlist" }
 
+# The target units' common top, cst, is not taken down unit by unit: a met4
+# line above the row joins the tops, and one met3 column drops from it in the
+# gap at the row's centre. With a met2 track and a column beside the row, cst
+# carried 23 fF to VSS, against 105 fF of target units, and that charge moved
+# the reference op-amp's output common mode down by about 75 mV.
+set bus_net cst
+
 foreach names $cap_rows {
     set cap_nets {}
     foreach name $names {
         lassign $cap_of($name) top bottom side
-        foreach net [list $top $bottom] { if {[lsearch $cap_nets $net] < 0} { lappend cap_nets $net } }
+        foreach net [list $top $bottom] {
+            if {$net ne $bus_net && [lsearch $cap_nets $net] < 0} { lappend cap_nets $net }
+        }
     }
     set y_first [expr {$y + $track}]
     foreach net $cap_nets {
@@ -288,6 +297,8 @@ foreach names $cap_rows {
     set y_high $y_plates
 
     set x [expr {$left + 2.0}]
+    set risers {}
+    set edges {}
     foreach name $names {
         lassign $cap_of($name) top bottom side
         set cell [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
@@ -297,22 +308,43 @@ foreach names $cap_rows {
         set yc [expr {$y_plates - $my1}]
         place $cell $xc $yc
         set y_high [expr {max($y_high, $yc + $my2)}]
+        lappend edges [expr {$xc + $mx1}] [expr {$xc + $mx2}]
 
         set xb [expr {$xc + $mx2 - 0.5}]
         rect metal3 [expr {$xb - 0.2}] [expr {$track_y($band,$bottom) - 0.2}] [expr {$xb + 0.2}] [expr {$yc + $my1 + 0.3}]
         square via2 $xb $track_y($band,$bottom) 0.28
         lappend users($band,s,$bottom) $xb
 
-        set xt [expr {$xc + $mx1 - 1.8}]
         set ym [expr {$yc + ($ky1 + $ky2) / 2}]
-        rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
-        square via3 $xt $ym 0.32
-        rect metal3 [expr {$xt - 0.2}] [expr {$track_y($band,$top) - 0.2}] [expr {$xt + 0.2}] [expr {$ym + 0.2}]
-        square via2 $xt $track_y($band,$top) 0.28
-        lappend users($band,s,$top) $xt
+        if {$top eq $bus_net} {
+            lappend risers [list [expr {$xc + $kx1 + 0.3}] $ym]
+        } else {
+            set xt [expr {$xc + $mx1 - 1.8}]
+            rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
+            square via3 $xt $ym 0.32
+            rect metal3 [expr {$xt - 0.2}] [expr {$track_y($band,$top) - 0.2}] [expr {$xt + 0.2}] [expr {$ym + 0.2}]
+            square via2 $xt $track_y($band,$top) 0.28
+            lappend users($band,s,$top) $xt
+        }
 
         set x [expr {$xc + $mx2 + 3.5}]
     }
+
+    if {[llength $risers]} {
+        set y_bus [expr {$y_high + 1.5}]
+        foreach riser $risers {
+            lassign $riser xr ym
+            rect metal4 [expr {$xr - 0.3}] $ym [expr {$xr + 0.3}] [expr {$y_bus + 0.3}]
+        }
+        set xs [lmap r $risers {lindex $r 0}]
+        set middle [expr {[llength $edges] / 2}]
+        set bus_x [expr {([lindex $edges [expr {$middle - 1}]] + [lindex $edges $middle]) / 2}]
+        rect metal4 [expr {min($bus_x, [tcl::mathfunc::min {*}$xs]) - 0.3}] [expr {$y_bus - 0.3}] \
+            [expr {max($bus_x, [tcl::mathfunc::max {*}$xs]) + 0.3}] [expr {$y_bus + 0.3}]
+        square via3 $bus_x $y_bus 0.32
+        set y_high [expr {$y_bus + 0.5}]
+    }
+
     lappend blocked [list 0 $x [expr {$y_first - 0.6}] [expr {$y_high + 0.5}]]
     set y [expr {$y_high + $band_gap}]
     incr band
@@ -357,6 +389,10 @@ foreach net [lsort [array names tracks]] {
             if {[column_free $xcol $y1 $y2]} break
         }
         if {$step == 400} { error "no place for the column of $net" }
+        if {$net eq $bus_net} {
+            set xcol $bus_x
+            set y2 [expr {$y_bus + 0.2}]
+        }
         lappend columns [list $xcol $y1 $y2]
         rect metal3 [expr {$xcol - 0.2}] $y1 [expr {$xcol + 0.2}] $y2
     }
