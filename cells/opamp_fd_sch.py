@@ -16,10 +16,10 @@ PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "INP"), ("ipin", "INN"), (
 
 # Every current is a multiple of the 0.25 uA that one NMOS unit carries at the
 # IBIAS gate, and every PMOS unit at vbp carries the same.
-N_UNIT = ("n", 1, 2)
-P_UNIT = ("p", 1, 1)
+N_UNIT    = ("n", 1, 2)
+P_UNIT    = ("p", 1, 1)
 LOAD_UNIT = ("p", 1, 2)
-M2_UNIT = ("p", 1.6, 1)
+M2_UNIT   = ("p", 1.6, 1)
 
 TAIL_UNITS = 6
 FOLD_UNITS = 9

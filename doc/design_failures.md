@@ -334,6 +334,26 @@ and 8 tail units), the caps on fp, fn, tail, xp
 and xn alone took state (r) from 66.0 to 58.3 degrees, the whole loss, and
 those on the bias nets alone to 64.5. Rows ordered so that the fold, output
 and Rz nets stay local and devices 0.7 um apart gave little more. With the
-sizes of branch opamp (tail 6, loads 6, 16 um Miller capacitors) the
-extracted op-amp keeps 55.9 degrees at tt, 56.4 at ss_cold and 57.3 at
-ff_hot, 5 to 6 degrees below the schematic.
+sizes of branch opamp (tail 6, loads 6, 16 um Miller capacitors) and that
+branch's opamp_loop the extracted op-amp keeps 56.1 degrees at tt, 56.5 at
+ss_cold and 57.4 at ff_hot, 5 to 6 degrees below the schematic (61.2, 61.4
+and 63.7).
+
+**Output common mode moved by the CMFB top plate wiring.** The twelve target
+units are 2.09 um squares, about 9 fF each, and their common top plate cst is
+switched between IBIAS and vcs. With cst on a met2 track in the capacitor
+band and a column beside the row, it carried 23 fF to VSS, and that charge
+moved the reference op-amp's output common mode down by about 75 mV. convert
+at tt, code 700, gave 701 with opamp_rail_margin at 0.089 V (extracted
+op-amp and refnet core) against 700 and 0.168 V with the op-amp's schematic.
+The tops now join on a met4 line above the row, with one met3 column in the
+gap at its centre, and cst carries 14 fF to VSS. The same run gives 701 and
+0.137 V, so opamp_rail_margin is still missed with the extracted op-amp. The
+remaining load is not traced yet.
+
+**Unsettled operating point in the main line's opamp_loop.** That deck
+reaches its operating point only through ngspice's transient fallback. On
+two drawings that differ only in the capacitor rows it gave 56.4 and 38.4
+degrees at ss_cold (state (r) 77.7 and 38.4), while the deck of branch
+opamp, which starts from a real operating point, gave 56.3 and 56.5. The
+phase margin figures above are from that deck.
