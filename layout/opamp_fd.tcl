@@ -174,6 +174,11 @@ set gap       0.7
 set band_gap  3.0
 set left      2.0
 
+# Nets whose straps must stay short take the side tracks next to the row:
+# the CMFB plates, whose few femtofarads to VSS shift the output common mode,
+# then the fold and first-stage nodes
+set nearest {cst vcs fp fn xp xn}
+
 set blocked {}
 set y 0.0
 set band 0
@@ -215,7 +220,8 @@ foreach row $rows {
     set y_row [expr {$y + $track - $bottom}]
     set y_tap [expr {$y_row + $top + 0.8}]
     set y [expr {$y_tap + 0.5}]
-    foreach net $side_nets {
+    set near [lmap net $nearest { expr {[lsearch $side_nets $net] >= 0 ? $net : [continue]} }]
+    foreach net [concat $near [lmap net $side_nets { expr {$net in $near ? [continue] : $net} }]] {
         set y [expr {$y + $track}]
         lappend tracks($net) [list $band s $y]
         set track_y($band,$net) $y
@@ -296,6 +302,9 @@ foreach names $cap_rows {
     set y_plates [expr {$y + 3.0}]
     set y_high $y_plates
 
+    # Units that need no top plate wire beside them sit closer, except about
+    # the centre gap, which holds the column of the common top
+    set spacing [expr {[llength [lsearch -all -not -exact [lmap n $names {lindex $cap_of($n) 0}] $bus_net]] ? 3.5 : 1.5}]
     set x [expr {$left + 2.0}]
     set risers {}
     set edges {}
@@ -327,7 +336,7 @@ foreach names $cap_rows {
             lappend users($band,s,$top) $xt
         }
 
-        set x [expr {$xc + $mx2 + 3.5}]
+        set x [expr {$xc + $mx2 + ([llength $edges] == [llength $names] ? 3.5 : $spacing)}]
     }
 
     if {[llength $risers]} {
