@@ -335,9 +335,10 @@ and xn alone took state (r) from 66.0 to 58.3 degrees, the whole loss, and
 those on the bias nets alone to 64.5. Rows ordered so that the fold, output
 and Rz nets stay local and devices 0.7 um apart gave little more. With the
 sizes of branch opamp (tail 6, loads 6, 16 um Miller capacitors) and that
-branch's opamp_loop the extracted op-amp keeps 56.1 degrees at tt, 56.5 at
-ss_cold and 57.4 at ff_hot, 5 to 6 degrees below the schematic (61.2, 61.4
-and 63.7).
+branch's opamp_loop the extracted op-amp keeps 56.5 degrees at tt, 56.9 at
+ss_cold and 57.9 at ff_hot, 5 to 6 degrees below the schematic (61.2, 61.4
+and 63.7). Closer margins would need a denser placement (shared diffusion
+between units), which is not tried.
 
 **Output common mode moved by the CMFB top plate wiring.** The twelve target
 units are 2.09 um squares, about 9 fF each, and their common top plate cst is
@@ -347,9 +348,14 @@ moved the reference op-amp's output common mode down by about 75 mV. convert
 at tt, code 700, gave 701 with opamp_rail_margin at 0.089 V (extracted
 op-amp and refnet core) against 700 and 0.168 V with the op-amp's schematic.
 The tops now join on a met4 line above the row, with one met3 column in the
-gap at its centre, and cst carries 14 fF to VSS. The same run gives 701 and
-0.137 V, so opamp_rail_margin is still missed with the extracted op-amp. The
-remaining load is not traced yet.
+gap at its centre, the units sit 1.5 um apart, and cst and vcs take the
+tracks next to their switch rows. cst carries 10 fF to VSS, and the same run
+gives 701 and 0.139 V. The upper ends of both reference outputs now agree
+with the schematic run within 11 mV (refp 0.650 V against 0.661 V, refn
+0.471 V against 0.468 V), but refn still dips to 0.139 V against 0.168 V, so
+opamp_rail_margin stays missed with the extracted op-amp. The dip follows
+the op-amp's step response, whose phase margin the wiring lowers by 5 to 6
+degrees.
 
 **Unsettled operating point in the main line's opamp_loop.** That deck
 reaches its operating point only through ngspice's transient fallback. On
