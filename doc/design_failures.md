@@ -353,9 +353,9 @@ tracks next to their switch rows. cst carries 10 fF to VSS, and the same run
 gives 701 and 0.139 V. The upper ends of both reference outputs now agree
 with the schematic run within 11 mV (refp 0.650 V against 0.661 V, refn
 0.471 V against 0.468 V), but refn still dips to 0.139 V against 0.168 V, so
-opamp_rail_margin stays missed with the extracted op-amp. The dip follows
-the op-amp's step response, whose phase margin the wiring lowers by 5 to 6
-degrees.
+opamp_rail_margin stays missed with the extracted op-amp. The cause of the
+remaining dip is not traced. The 5 to 6 degrees of phase margin that the
+wiring costs are a candidate.
 
 **Unsettled operating point in the main line's opamp_loop.** That deck
 reaches its operating point only through ngspice's transient fallback. On
