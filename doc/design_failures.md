@@ -320,18 +320,18 @@ the capacitors sat in one row 230 um wide, so every such track ran the full
 width of the block. The fold nodes carried 135 fF and 116 fF, the
 first-stage outputs 138 fF and 123 fF, with 26 fF between xp and xn and
 35 fF between fp and fn. opamp_loop with the main line's deck gave 33.4
-degrees at ss_cold (extracted) against 49.8 on the schematic. Splitting the
+degrees at ss_cold (extracted) against 49.8 on the schematic, both with
+17 um Miller capacitors. Splitting the
 capacitors into two rows, a 1.0 um track pitch and a 2.0 um column pitch
 gave 35.4 degrees. Each net's column now stands at the mean of its users,
 clear of the other columns and of the capacitor rows, so its tracks stay
-short. The fold nodes fell to about 34 fF and the first-stage outputs to
+short. The fold nodes fell to about 35 fF and the first-stage outputs to
 about 40 fF.
 
 **Phase margin left to the wiring.** With the schematic's own caps replaced
 one group at a time by the extracted ones (opamp_loop of branch opamp,
 ff_hot, schematic plus extracted capacitors, with 17 um Miller capacitors
-and 8 tail units), the caps on fp, fn, tail, xp
-and xn alone took state (r) from 66.0 to 58.3 degrees, the whole loss, and
+and 8 tail units), the caps on fp, fn, tail, xp and xn alone took state (r) from 66.0 to 58.3 degrees, the whole loss, and
 those on the bias nets alone to 64.5. Rows ordered so that the fold, output
 and Rz nets stay local and devices 0.7 um apart gave little more. With the
 sizes of branch opamp (tail 6, loads 6, 16 um Miller capacitors) and that
@@ -343,10 +343,10 @@ between units), which is not tried.
 **Output common mode moved by the CMFB top plate wiring.** The twelve target
 units are 2.09 um squares, about 9 fF each, and their common top plate cst is
 switched between IBIAS and vcs. With cst on a met2 track in the capacitor
-band and a column beside the row, it carried 23 fF to VSS, and that charge
-moved the reference op-amp's output common mode down by about 75 mV. convert
-at tt, code 700, gave 701 with opamp_rail_margin at 0.089 V (extracted
-op-amp and refnet core) against 700 and 0.168 V with the op-amp's schematic.
+band and a column beside the row, it carried 23 fF to VSS. convert at tt,
+code 700, gave 701 with opamp_rail_margin at 0.089 V (extracted op-amp and
+refnet core) against 700 and 0.168 V with the op-amp's schematic, and both
+reference outputs ran 50 to 80 mV lower over the whole conversion.
 The tops now join on a met4 line above the row, with one met3 column in the
 gap at its centre, the units sit 1.5 um apart, and cst and vcs take the
 tracks next to their switch rows. cst carries 10 fF to VSS, and the same run
@@ -359,7 +359,7 @@ wiring costs are a candidate.
 
 **Unsettled operating point in the main line's opamp_loop.** That deck
 reaches its operating point only through ngspice's transient fallback. On
-two drawings that differ only in the capacitor rows it gave 56.4 and 38.4
+two drawings that differ only in the capacitor band it gave 56.4 and 38.4
 degrees at ss_cold (state (r) 77.7 and 38.4), while the deck of branch
 opamp, which starts from a real operating point, gave 56.3 and 56.5. The
 phase margin figures above are from that deck.
