@@ -464,3 +464,61 @@ which a different loop could have turned into a pass. The known-answer test
 of the margin code found it. The crossing must now come from above, and such
 a loop prints 0.
 
+## 12 Op-amp layout (opamp_fd)
+
+**MIM keep-out around the top plate wire.** The first drawing took each
+capacitor's top plate down on met3 1.0 um left of the plate, and Magic found
+218 capm.11 errors (unrelated met3 within 1.34 um of a MIM). The wire now
+leaves 1.8 um left of the plate. Band n-wells that started 0.1 um above the
+device wells left notches between units (49 nwell.2a errors); the band well
+now starts at the lowest device well.
+
+**Every track to one channel.** In the first drawing every net that needed a
+column ran on met2 to a channel of met3 columns right of the widest row, and
+the capacitors sat in one row 230 um wide, so every such track ran the full
+width of the block. The fold nodes carried 135 fF and 116 fF, the
+first-stage outputs 138 fF and 123 fF, with 26 fF between xp and xn and
+35 fF between fp and fn. opamp_loop with the main line's deck gave 33.4
+degrees at ss_cold (extracted) against 49.8 on the schematic, both with
+17 um Miller capacitors. Splitting the
+capacitors into two rows, a 1.0 um track pitch and a 2.0 um column pitch
+gave 35.4 degrees. Each net's column now stands at the mean of its users,
+clear of the other columns and of the capacitor rows, so its tracks stay
+short. The fold nodes fell to about 35 fF and the first-stage outputs to
+about 40 fF.
+
+**Phase margin left to the wiring.** With the schematic's own caps replaced
+one group at a time by the extracted ones (opamp_loop of branch opamp,
+ff_hot, schematic plus extracted capacitors, with 17 um Miller capacitors
+and 8 tail units), the caps on fp, fn, tail, xp and xn alone took state (r) from 66.0 to 58.3 degrees, the whole loss, and
+those on the bias nets alone to 64.5. Rows ordered so that the fold, output
+and Rz nets stay local and devices 0.7 um apart gave little more. With the
+sizes of branch opamp (tail 6, loads 6, 16 um Miller capacitors) and that
+branch's opamp_loop the extracted op-amp keeps 56.5 degrees at tt, 56.9 at
+ss_cold and 57.9 at ff_hot, 5 to 6 degrees below the schematic (61.2, 61.4
+and 63.7). Closer margins would need a denser placement (shared diffusion
+between units), which is not tried.
+
+**Output common mode moved by the CMFB top plate wiring.** The twelve target
+units are 2.09 um squares, about 9 fF each, and their common top plate cst is
+switched between IBIAS and vcs. With cst on a met2 track in the capacitor
+band and a column beside the row, it carried 23 fF to VSS. convert at tt,
+code 700, gave 701 with opamp_rail_margin at 0.089 V (extracted op-amp and
+refnet core) against 700 and 0.168 V with the op-amp's schematic, and both
+reference outputs ran 50 to 80 mV lower over the whole conversion.
+The tops now join on a met4 line above the row, with one met3 column in the
+gap at its centre, the units sit 1.5 um apart, and cst and vcs take the
+tracks next to their switch rows. cst carries 10 fF to VSS, and the same run
+gives 701 and 0.139 V. The upper ends of both reference outputs now agree
+with the schematic run within 11 mV (refp 0.650 V against 0.661 V, refn
+0.471 V against 0.468 V), but refn still dips to 0.139 V against 0.168 V, so
+opamp_rail_margin stays missed with the extracted op-amp. The cause of the
+remaining dip is not traced. The 5 to 6 degrees of phase margin that the
+wiring costs are a candidate.
+
+**Unsettled operating point in the main line's opamp_loop.** That deck
+reaches its operating point only through ngspice's transient fallback. On
+two drawings that differ only in the capacitor band it gave 56.4 and 38.4
+degrees at ss_cold (state (r) 77.7 and 38.4), while the deck of branch
+opamp, which starts from a real operating point, gave 56.3 and 56.5. The
+phase margin figures above are from that deck.
