@@ -92,8 +92,8 @@ ZERO = (
      ("MRP", *P_UNIT, "rzg", "vbp", "VDD", "VDD", "0.25 uA into the Vgs replica"),
      ("MRZ", "nlvt", 1, 1, "rzg", "rzg", "rz1", "VSS", "Vgs replica at 0.25 uA")]
     + units("MRS", 2, N_UNIT, "rz1", "IBIAS", "VSS", "VSS", "takes both replica currents")
-    + [("MZP", "nlvt", 2.6, 1, "xp", "rzg", "zp", "VSS", "triode Rz, about 3/gm2"),
-       ("MZN", "nlvt", 2.6, 1, "xn", "rzg", "zn", "VSS", "triode Rz, about 3/gm2")]
+    + [("MZP", "nlvt", 2.2, 1, "xp", "rzg", "zp", "VSS", "triode Rz, 3.1/gm2 at ss_cold to 4.4/gm2 at ff_hot"),
+       ("MZN", "nlvt", 2.2, 1, "xn", "rzg", "zn", "VSS", "triode Rz, 3.1/gm2 at ss_cold to 4.4/gm2 at ff_hot")]
 )
 
 CMFB = (

@@ -522,3 +522,12 @@ two drawings that differ only in the capacitor band it gave 56.4 and 38.4
 degrees at ss_cold (state (r) 77.7 and 38.4), while the deck of branch
 opamp, which starts from a real operating point, gave 56.3 and 56.5. The
 phase margin figures above are from that deck.
+
+**Phase margin of the extracted op-amp in the precharge state.** With Cx on
+the integrator's summing nodes in opamp_loop's precharge state, the extracted
+op-amp gave 52.8 degrees at ss_cold (state p), against 56.5 and 57.9 at tt
+and ff_hot. Rz was narrowed from 2.6 to 2.2 um, which raises Rz*gm2 from 2.6
+to about 3.1 at ss_cold and moves the left-half-plane zero down. The
+extracted op-amp then gives 61.3, 57.5 and 61.7 degrees at tt, ss_cold and
+ff_hot (opamp_loop, every state), with the gain unchanged.
+
