@@ -54,9 +54,10 @@ xcomp VDD VSS int_outn int_outp ib_cmp AZ EQ STROBE COMP comp_outn VALID compara
 * Estimated wire loads
 * ------------------------------------------------------------------------------
 
-* The reference outputs run between the drawn op-amp and the drawn refnet
-* core, whose extractions now carry them. The other nets still reach an
-* undrawn block, so their estimates stay.
+* The refnet core's extraction carries its own part of each net it holds;
+* these estimate the wiring between blocks.
+cw_refp     refp     VSS 40f
+cw_refn     refn     VSS 40f
 cw_int_sump int_sump VSS 10f
 cw_int_sumn int_sumn VSS 10f
 cw_int_outp int_outp VSS 30f

@@ -43,7 +43,7 @@ The fifteen findings of the first review follow. All were judged serious.
      - The latch's kickback, coinciding with S_cf opening, is stored on Cf and carried into every later step.
      - serious
      - S_cf opens at R2k+2, half a period after the strobe.
-     - Pending: the residue and Cf charge saved around one strobe at tt, and the kickback line of the budget measured once.
+     - make kickback saves the residue and Cf's charge around the strobe of s1 at tt and plots them in doc/plots/kickback.png; convert prints the kick at the first two firings (kick_at_firing0_lsb, kick_at_firing1_lsb).
    * - 4
      - The integrator's own offset is outside an auto-zero with shorted comparator inputs.
      - serious
@@ -167,12 +167,12 @@ design. All were judged serious.
    * - 17
      - The reference op-amp's common mode leaves its range at the first (d) state: at ss_cold the reset lifts it to 1.10 V, the CMFB overdrives the loads and the outputs fall near 0 V, so Vr/4 errs by -0.785 LSB.
      - serious
-     - OPAMP17
-     - refnet prints cm_excursion_mv (row OPAMPCMROW); rows reference_quarter and reference_eighth at every corner over eight draws.
+     - The CMFB gate drives the second-stage sinks directly (about 50 uS a side at no added current) and still trims the first-stage loads, with 0.2 pF sense capacitors; the fold sinks (2.25 uA) carry more than the whole tail (1.5 uA).
+     - refnet prints cm_excursion_mv (row reference_cm_excursion, at most 230 mV, every corner over eight draws); rows reference_quarter and reference_eighth at every corner over eight draws.
    * - 18
      - Phase margin follows Rz·gm2 across corners: 66.7 degrees at ss_cold, 51.6 at ff_hot in reference state (a).
      - serious
-     - OPAMP18
+     - Rz is a low-threshold NMOS in triode whose gate sits one replica Vgs above a copy of the first-stage output level, so Rz·gm2 tracks across corners (about 3.1 at ss_cold to 4.4 at ff_hot at the drawn width of 2.2 um).
      - Row opamp_phase_margin at every corner in every feedback state of opamp_loop; the crossing runs in doc/crossings.md.
    * - 19
      - Ca's common-mode charge, kept by Cf, drives both op-amps to within 0.03 to 0.07 V of a rail at every corner.
