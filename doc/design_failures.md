@@ -531,3 +531,15 @@ to about 3.1 at ss_cold and moves the left-half-plane zero down. The
 extracted op-amp then gives 61.3, 57.5 and 61.7 degrees at tt, ss_cold and
 ff_hot (opamp_loop, every state), with the gain unchanged.
 
+**Offset with the extracted op-amp in the converter.** With the drawn
+op-amp's extraction in every bench, all 24 conversions came out 1 to 3 LSB
+high (convert, tt, ss_cold and ff_hot, refnet core extracted), and four of
+them had a decision outside the firing window. With the op-amp's schematic
+and the same sizes, codes 8 and 512 at tt, 8 at ss_cold and 150 at ff_hot
+convert exactly. The error is the same sign at every input, so it acts as an
+offset that the comparator's auto-zero does not hold. The cause is not found;
+the first suspect is a difference between the P and N halves of the
+extraction in the CMFB or on the summing nodes, which the opamp_loop bench,
+driven differentially, does not show. The converter benches keep the
+op-amp's schematic until it is found.
+
