@@ -7,6 +7,8 @@ import shutil
 import subprocess
 import sys
 
+import pytest
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
@@ -19,19 +21,11 @@ def test_generated_schematics_are_current(tmp_path):
         assert (copy / f"{name}.sch").read_text() == (ROOT / "cells" / f"{name}.sch").read_text(), name
 
 
-def test_comparator_schematic_is_current(tmp_path):
+@pytest.mark.parametrize("script, cell", [("comparator_sch.py", "comparator"), ("opamp_fd_sch.py", "opamp_fd")])
+def test_typed_schematic_is_current(tmp_path, script, cell):
     copy = tmp_path / "cells"
     copy.mkdir()
-    for name in ("switch_cells.py", "comparator_sch.py"):
+    for name in ("switch_cells.py", script):
         shutil.copy(ROOT / "cells" / name, copy)
-    subprocess.run([sys.executable, copy / "comparator_sch.py"], check=True)
-    assert (copy / "comparator.sch").read_text() == (ROOT / "cells" / "comparator.sch").read_text()
-
-
-def test_opamp_schematic_is_current(tmp_path):
-    copy = tmp_path / "cells"
-    copy.mkdir()
-    for name in ("switch_cells.py", "opamp_fd_sch.py"):
-        shutil.copy(ROOT / "cells" / name, copy)
-    subprocess.run([sys.executable, copy / "opamp_fd_sch.py"], check=True)
-    assert (copy / "opamp_fd.sch").read_text() == (ROOT / "cells" / "opamp_fd.sch").read_text()
+    subprocess.run([sys.executable, copy / script], check=True)
+    assert (copy / f"{cell}.sch").read_text() == (ROOT / "cells" / f"{cell}.sch").read_text()
