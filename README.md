@@ -12,56 +12,103 @@ and a comparator with an auxiliary offset-storage pair reads its sign.
 
 ```
  VINP/VINN --> sampler ------------> opamp_fd (integrator) --> comparator --> COMP, VALID
-               (Ca, Cf, crossbar)          ^ Cf                      ^
+               (Ca, Cf, Cx, crossbar)      ^ Cf                      ^
                      ^ REFP/REFN           |                         | AZ, EQ, STROBE
- VREF, VSS --> refnet (C1..C4 x2) <--> opamp_fd (reference)          |
+ VREF, VSS --> refnet_core (C1..C4 x2) <--> opamp_fd (reference)     |
+               ^ gate lines                                          |
+               refnet_drivers                                        |
  bias_vt --> bias currents to both op-amps and the comparator        |
  CLK, START, RST_N --> sporit_ctrl (SystemVerilog) -- phases --------+--> CODE[9:0], EOC
 ```
 
+The reference network's core (refnet_core: the unit capacitors and their
+switches) and the op-amp with its CMFB (opamp_fd) are drawn in Magic Tcl.
+Every bench of signoff/sporit.toml simulates refnet_core from its
+capacitance-only extraction. The op-amp is signed off extracted in
+signoff/opamp.toml, but the converter benches keep its schematic, because
+with its extraction every conversion came out 1 to 3 LSB high, a cause not
+yet found and listed in signoff/pending. The other blocks are simulated from
+their schematics.
+
 ## 1 Results
 
-The table gives each row of the specification with the run that made its
-figure and the view it was judged on. The analog figures are from the
-schematic (no block is drawn yet), from `signoff sim` runs of
-signoff/sporit.toml on this checkout without the model, whose rows are not
-built yet. `signoff run` in CI repeats them all and prints the figures it
-finds, which supersede these.
+The table gives every row of the specification and every project row of
+signoff/sporit.toml, with the range of figures that the last whole
+`signoff run` printed (section 3), the corners it covered and the view that
+signoff reports. "schematic" there means that the bench held at least one
+schematic. In every bench that holds the reference network, refnet_core is
+its capacitance-only extraction, and every other block is its schematic.
+"configured" marks the logic's RTL benches and its routed block. The table
+was written by tools/results_table.py from that run. A row marked unmet or
+open stands in signoff/pending with its reason, and CI prints that list
+after every run.
 
-| Row | Limit | Figure | Run | View |
-|---|---|---|---|---|
-| convert_tt | within ±1 LSB, 8 inputs | -1 to +1 LSB | convert, tt | schematic |
-| convert | within ±1 LSB, 8 inputs, every corner | tt -1 to +1, ss_cold 0, ff_hot -5 to +7 (unmet) | convert, all corners | schematic |
-| convert_codes (own) | within ±1 LSB, codes 255, 256, 767, 768 | 0 LSB | convert, tt | schematic |
-| convert_powerup (own) | within ±1 LSB after a 20 us supply ramp | tt 0, ss_cold 0, ff_hot -9 (unmet) | convert_powerup, all corners | schematic |
-| supply_current | at most 30 uA | 25.4 uA | supply, tt | schematic |
-| reference_half | within ±0.25 LSB, 8 draws | -0.027 to +0.034 LSB | refnet, all corners | schematic |
-| reference_quarter | within ±0.25 LSB, 8 draws | tt -0.24 to +0.11, ss_cold -0.78 to +0.47, ff_hot -0.42 to +0.04 (unmet) | refnet, all corners | schematic |
-| reference_eighth | within ±0.25 LSB, 8 draws | tt -0.10 to +0.10, ss_cold -0.37 to +0.60, ff_hot -0.23 to +0.08 (unmet) | refnet, all corners | schematic |
-| opamp_gain | at least 72 dB | 95.8 dB | opamp_loop, all corners | schematic |
-| opamp_phase_margin | at least 55 degrees | 51.6 degrees at ff_hot (unmet), 62.2 at tt | opamp_loop, all corners | schematic |
-| opamp_cm_phase_margin | at least 55 degrees | 65.1 degrees | opamp_loop, all corners | schematic |
-| comparator_offset | within ±0.9 mV, 30 draws | -0.840 to +0.723 mV (ff_hot), -0.215 to +0.566 mV (tt, ss_cold) | comparator_az, all corners | schematic |
-| bias_startup_time | at most 100 us | 21.7 us | bias_startup, all corners | schematic |
-| bias_startup_level | 0.9 to 1.1 | 1.000 | bias_startup, all corners | schematic |
-| opamp_powerup_cm (own) | within ±10 mV | -1.4 to +2.3 mV | opamp_powerup, all corners | schematic |
-| logic_bench | 0 failures, 1024 codes | 0 failures, 1024 codes | logic (Icarus) | RTL |
-| logic_reset | 0 unknown outputs | 0 | logic_reset (Icarus) | RTL |
-| flow_route, flow_setup_slack, flow_hold_slack | 0 violations, slack at least 0 | 0, 206.1 ns, 0.205 ns | flow (stock OpenROAD flow, slow and fast) | routed block |
+| Row | Limit | Figure | Corners | View | Status |
+|---|---|---|---|---|---|
+| convert_tt | -1 to 1 LSB | 0 | tt | schematic | met |
+| convert | -1 to 1 LSB | 0 to 1.137e-13 | tt, ss_cold, ff_hot | schematic | met |
+| model_agreement | -1 to 1 LSB | not measured | | | open |
+| convert_fast (stretch) | -1 to 1 LSB | -1015 to 6 | tt, ss_cold, ff_hot | schematic | unmet |
+| supply_current | at most 30 uA | 26.97 | tt | schematic | met |
+| reference_half | -0.25 to 0.25 LSB | -0.05653 to 0.05487 | tt, ss_cold, ff_hot | schematic | met |
+| reference_quarter | -0.25 to 0.25 LSB | -0.2815 to 0.03329 | tt, ss_cold, ff_hot | schematic | unmet |
+| reference_eighth | -0.25 to 0.25 LSB | -0.2079 to 0.006249 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_gain | at least 72 dB | 93.96 to 96.32 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_phase_margin | at least 55 deg | 61.95 to 115.4 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_cm_phase_margin | at least 55 deg | 73.94 to 134.5 | tt, ss_cold, ff_hot | schematic | met |
+| comparator_offset | -0.9 to 0.9 mV | -0.3709 to 0.4883 | tt, ss_cold, ff_hot | schematic | met |
+| bias_startup_time | at most 100 us | 13 to 18.8 | tt, ss_cold, ff_hot | schematic | met |
+| bias_startup_level | 0.9 to 1.1 | 1 | tt, ss_cold, ff_hot | schematic | met |
+| model_dnl | at most 0.5 LSB | not measured | | | open |
+| model_inl | at most 1.0 LSB | not measured | | | open |
+| model_sndr (stretch) | at least 58 dB | not measured | | | open |
+| logic_bench | at most 0 | 0 | tt | configured | met |
+| logic_bench_codes | at least 1024 | 1024 | tt | configured | met |
+| logic_reset | at most 0 | 0 | tt | configured | met |
+| flow_route | at most 0 | 0 | tt | configured | met |
+| flow_setup_slack | at least 0 ns | 206.1 | tt | configured | met |
+| flow_hold_slack | at least 0 ns | 0.205 | tt | configured | met |
+| opamp_rail_margin | at least 0.15 V | 0.1207 to 0.2004 | tt, ss_cold, ff_hot | schematic | unmet |
+| convert_codes | -1 to 1 LSB | -1.137e-13 to 0 | tt | schematic | met |
+| reference_zero_residual | at most 20 uV | 19.75 to 270.2 | tt | schematic | unmet |
+| opamp_powerup_cm | -10 to 10 mV | -3.435 to 1.467 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_powerup_diff | -10 to 10 mV | -0.0004535 to 1.484e-05 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_powerup_forced | at least 1.65 V | 1.7 to 1.9 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_powerup_split | at least 0.35 V | 0.4 | tt, ss_cold, ff_hot | schematic | met |
+| convert_powerup | -1 to 1 LSB | 0 | tt, ss_cold, ff_hot | schematic | met |
+| convert_decisions | at most 0 | 0 | tt, ss_cold, ff_hot | schematic | met |
+| convert_powerup_decisions | at most 0 | 0 | tt, ss_cold, ff_hot | schematic | met |
+| convert_fast_decisions (stretch) | at most 0 | 0 to 10 | tt, ss_cold, ff_hot | schematic | unmet |
+| supply_decisions | at most 0 | 0 | tt | schematic | met |
+| supply_code | -1 to 1 LSB | 0.001303 | tt | schematic | met |
+| first_transfer | -0.25 to 0.25 LSB | -0.1626 to 0.08559 | tt, ss_cold, ff_hot | schematic | met |
+| reference_cm_excursion | at most 230 mV | 61.79 to 82.83 | tt | schematic | met |
 
-Rows not met or not built yet are listed, with their reasons, in
-signoff/pending, which CI prints after every run.
+The drawn cores are judged on their own in signoff/refnet.toml and
+signoff/opamp.toml (DRC, LVS, extraction and one row each).
+
+| Configuration | Block | DRC | LVS | Row on the block alone | Figure |
+|---|---|---|---|---|---|
+| signoff/refnet.toml | refnet_core, 30754 um2 | clean | match (60 devices, 31 ports) | refnet_unit_spread, at most 0.02 % | 0.0020 to 0.0036 % (tt, ss_cold, ff_hot) |
+| signoff/opamp.toml | opamp_fd with its CMFB, 24740 um2 | clean | match | opamp_phase_margin, at least 55 degrees | 57.5 degrees worst, at ss_cold in the precharge state |
+
+The layout fault (a copied switch line left unedited in layout/refnet_core.tcl,
+tests/faults/refnet_output_switch.patch) fails refnet.toml's LVS, as it must.
+
+![refnet_core layout](doc/plots/refnet_core_layout.png)
+![opamp_fd layout](doc/plots/opamp_fd_layout.png)
 
 ## 2 Use
 
 The project needs the SKY130 PDK at $PDK_ROOT (sky130A), ngspice 45 with
-d_cosim, xschem, Verilator, Yosys with read_slang, Icarus Verilog, the
-OpenROAD flow scripts at $FLOW_HOME, Python 3 with numpy, scipy and pytest,
-and the sign-off command `signoff`, which judges every row. Only a run whose
-last line reads SIGNOFF PASS is signed off.
+d_cosim, xschem, Magic, Verilator, Yosys with read_slang, Icarus Verilog,
+KLayout's Python module (for the layout plots), the OpenROAD flow scripts at
+$FLOW_HOME, Python 3 with numpy, scipy, matplotlib and pytest, and the
+sign-off command `signoff`, which judges every row. Only a run whose last
+line reads SIGNOFF PASS is signed off.
 
-Build the netlists, the cosimulation library and the gate-level logic, then
-run one conversion at typical:
+Build the netlists, the drawn cores, the cosimulation library and the
+gate-level logic, then run one conversion at typical:
 
     make all
     signoff sim signoff/sporit.toml convert --corner tt --at input_code=700
@@ -70,8 +117,22 @@ Run the tests:
 
     make test
 
-`.ci/run` builds everything from source, runs `signoff run` on each
-configuration in signoff/, prints the open items and runs the tests. On an
-8-core machine the whole run took 21 minutes, of which the benches took
-145 CPU-minutes (190 runs); the log gives each bench's time. Its verdict is
-SIGNOFF OPEN: every item that fails is listed in signoff/pending.
+The runs that CI does not make are make targets, and their results are
+recorded in the design notes: `make convert-mismatch` (code 512 over eight
+draws at tt), `make idle` (one conversion after 1 ms of tracking at ff_hot),
+`make kickback` (residue and Cf's charge around one strobe) and
+`make crossings` (each block's shortest bench at the crossings, written to
+doc/crossings.md).
+
+## 3 CI
+
+`.ci/run` installs what the project imports, builds everything from source,
+runs `signoff run` on each configuration in signoff/, prints the wall time of
+each bench and the open items, and runs the tests. Its last run on this
+8-core machine, on a clean clone with an empty HOME, exited 0 after 35.5
+minutes: signoff/opamp.toml and signoff/refnet.toml gave SIGNOFF PASS,
+signoff/sporit.toml gave SIGNOFF OPEN with every failing item on
+signoff/pending, and the 75 tests passed. Its benches took 243 CPU-minutes
+over 190 runs (convert 75, convert_fast 60, comparator_az 55, refnet 20),
+above the 220 planned, which signoff/pending lists. One run of the crossings
+and one idle run were niced alongside it.
