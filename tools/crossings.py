@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # crossings.py : each block's shortest bench at the crossings
 # ------------------------------------------------------------------------------
-"""Runs each block's shortest bench once at every crossing corner of
+"""Runs each block's shortest bench once, without mismatch, at every crossing corner of
 signoff/extra/long.toml through signoff sim, and writes the figures that each
 run printed, with its command, to doc/crossings.md.
 
@@ -31,7 +31,7 @@ BENCHES = [
 
 def command(bench, corner, extra):
     out = f"build/crossings/{corner}/{bench}"
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out, *extra]
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out, *extra]
 
 
 def run(bench, corner, extra):
@@ -69,9 +69,11 @@ def main(jobs):
         "",
         "# Sporit runs at the crossings",
         "",
-        "Each block's shortest bench was run once at every crossing of",
-        "signoff/extra/long.toml, on the schematic. The table gives what each run",
-        "printed, and the command that repeats it follows.",
+        "Each block's shortest bench was run once, without mismatch, at every",
+        "crossing of signoff/extra/long.toml. The refnet core is simulated from its",
+        "extraction and the other blocks from their schematics, as in",
+        "signoff/sporit.toml. The table gives what each run printed, and the",
+        "command that repeats it follows.",
         "",
         "| Corner | Block | Bench | Figures |",
         "|---|---|---|---|",
@@ -81,7 +83,7 @@ def main(jobs):
             figures, problem = tasks[(corner, bench)].result()
             lines.append(f"| {corner} | {block} | {bench} | {cell(figures, names, problem)} |")
     lines += ["", "Each run is repeated by the following command, with CORNER and BENCH from the table.", "",
-              "    signoff sim signoff/extra/long.toml BENCH --corner CORNER",
+              "    signoff sim signoff/extra/long.toml BENCH --corner CORNER --samples 0",
               "", "The sampler's run adds `--at input_code=1015`."]
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines) + "\n")
 
