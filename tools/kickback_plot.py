@@ -30,9 +30,10 @@ NODES = ["xcore.int_outp", "xcore.int_outn", "xcore.int_sump", "xcore.int_sumn",
 
 
 def cf_charge(waves):
-    """Differential charge of the two Cf, in coulombs, from each plate pair."""
-    side_p = waves["v(xcore.int_sump)"] - waves["v(xcore.xsampler.fp)"]
-    side_n = waves["v(xcore.int_sumn)"] - waves["v(xcore.xsampler.fn)"]
+    """Differential charge of the two Cf, in coulombs, from each plate pair:
+    Cfp runs from its top plate fp to OUTN, Cfn from fn to OUTP."""
+    side_p = waves["v(xcore.xsampler.fp)"] - waves["v(xcore.int_outn)"]
+    side_n = waves["v(xcore.xsampler.fn)"] - waves["v(xcore.int_outp)"]
     return CF * (side_p - side_n)
 
 

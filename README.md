@@ -82,7 +82,7 @@ after every run.
 | supply_decisions | at most 0 | 0 | tt | schematic | met |
 | supply_code | -1 to 1 LSB | 0.001303 | tt | schematic | met |
 | first_transfer | -0.25 to 0.25 LSB | -0.1626 to 0.08559 | tt, ss_cold, ff_hot | schematic | met |
-| reference_cm_excursion | at most 230 mV | 61.79 to 82.83 | tt | schematic | met |
+| reference_cm_excursion | at most 230 mV | 48.39 to 121 | tt, ss_cold, ff_hot | schematic | met |
 
 The drawn cores are judged on their own in signoff/refnet.toml and
 signoff/opamp.toml (DRC, LVS, extraction and one row each).

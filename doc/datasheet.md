@@ -17,7 +17,13 @@ instance of the op-amp integrates the residue on a switched-capacitor
 integrator, and a comparator with an auxiliary offset-storage pair reads its
 sign. A conversion takes 21 clock periods of the 24 that 20 kS/s allows.
 
-The figures in this datasheet come from the schematic. No block is drawn yet.
+The reference network's core (the unit capacitors with their switches) and
+the op-amp with its CMFB are drawn in Magic and pass DRC and LVS. Each figure
+below names its view: "extracted" where the bench holds the drawn refnet
+core, "schematic" elsewhere. The converter benches keep the op-amp's
+schematic, because with its extraction every conversion came out 1 to 3 LSB
+high, a cause not yet found. The op-amp's own rows are judged on its
+extraction in signoff/opamp.toml.
 
 ## 2 Ports
 
@@ -36,30 +42,51 @@ The macro has the following ports.
 
 ## 3 Characteristics
 
-The table below gives each figure with the run that made it. A run named
-"convert, tt" is `signoff sim signoff/sporit.toml convert --corner tt` on
-this checkout, on the schematic.
+The table below gives each figure with the run that made it, from the last
+whole `signoff run` of signoff/sporit.toml (CI, on a clean clone) unless it
+names another. In those benches the refnet core is its extraction and the
+other blocks are their schematics. The op-amp's extracted figures come from
+opamp_loop with the drawn op-amp's extraction (signoff/opamp.toml, and
+`signoff sim` of sporit.toml with the op-amp's layout key, tt, ss_cold and
+ff_hot).
 
 | Parameter | Condition | Figure | Limit | Run |
 |---|---|---|---|---|
 | Resolution | | 10 bits | | |
 | Conversion rate | 480 kHz clock | 20 kS/s | | |
-| Code error, eight inputs | tt | -1 to +1 LSB | ±1 LSB | convert, tt |
-| Code error, eight inputs | ss_cold | 0 LSB | ±1 LSB | convert, ss_cold |
-| Code error, eight inputs | ff_hot | -5 to +7 LSB | ±1 LSB | convert, ff_hot |
-| Code error after a 20 us supply ramp | input code 700 | 0 (tt, ss_cold), -9 (ff_hot) | ±1 LSB | convert_powerup |
-| Supply current | tt, 20 kS/s, logic as transistors | 25.4 uA | 30 uA | supply, tt |
-| Vr/2 error | 8 mismatch draws, every corner | -0.027 to +0.034 LSB | ±0.25 LSB | refnet |
-| Vr/4 error | 8 mismatch draws | -0.78 to +0.47 LSB (ss_cold) | ±0.25 LSB | refnet |
-| Vr/8 error | 8 mismatch draws | -0.37 to +0.60 LSB (ss_cold) | ±0.25 LSB | refnet |
-| Op-amp DC gain | every feedback state, every corner | 95.8 to 97.9 dB | at least 72 dB | opamp_loop |
-| Op-amp phase margin | every feedback state | 51.6 degrees (ff_hot, reference (a) after R0), 62.2 (tt) | at least 55 | opamp_loop |
-| Op-amp common-mode phase margin | every feedback state | 65.1 degrees | at least 55 | opamp_loop |
-| Op-amp supply current | tt, each | 10.2 to 10.5 uA | | supply, tt, current probes |
-| Comparator offset after auto-zero | 30 mismatch draws | -0.840 to +0.723 mV (ff_hot), -0.215 to +0.566 mV (tt, ss_cold) | ±0.9 mV | comparator_az |
-| Comparator supply current | tt | 1.35 uA | | supply, tt, current probes |
-| Bias start-up | 20 us supply ramp, every corner | 16.8 to 21.7 us | 100 us | bias_startup |
+| Code error, eight inputs | tt, ss_cold, ff_hot | 0 LSB at all 24 points | ±1 LSB | convert |
+| Code error, codes 255, 256, 767, 768 | tt | 0 LSB | ±1 LSB | convert |
+| Code error after a 20 us supply ramp | input code 700, every corner | 0 LSB | ±1 LSB | convert_powerup |
+| Decisions against the preamp's sign | every converting bench | 0 | 0 | convert, convert_powerup, supply |
+| First transfer against Vr/2 | eight inputs, every corner | -0.163 to +0.086 LSB | ±0.25 LSB | convert |
+| Op-amp outputs from a rail | eight inputs, every corner | 0.121 to 0.200 V (unmet) | at least 0.15 V | convert |
+| Supply current | tt, 20 kS/s, logic as extracted kit cells | 26.97 uA | 30 uA | supply |
+| Vr/2 error | 8 mismatch draws, every corner | -0.057 to +0.055 LSB | ±0.25 LSB | refnet |
+| Vr/4 error | 8 mismatch draws, every corner | -0.281 to +0.033 LSB (one draw at ss_cold unmet) | ±0.25 LSB | refnet |
+| Vr/8 error | 8 mismatch draws, every corner | -0.208 to +0.006 LSB | ±0.25 LSB | refnet |
+| Reference common-mode excursion | 8 draws, every corner | 48 to 121 mV | at most 230 mV | refnet |
+| Residual with C1 and C2 sampling zero | 8 draws, tt | 19.8 to 270.2 uV (unmet) | at most 20 uV | refnet_zero |
+| Op-amp DC gain, extracted | every state, every corner | 93.96 to 96.32 dB | at least 72 dB | opamp_loop, op-amp extracted |
+| Op-amp phase margin, extracted | every state, every corner | 57.5 degrees worst (ss_cold, precharge), 61.3 (tt), 61.7 (ff_hot) | at least 55 | opamp_loop, op-amp extracted |
+| Op-amp common-mode phase margin, extracted | every state, every corner | 66.9 degrees worst | at least 55 | opamp_loop, op-amp extracted |
+| Op-amp phase margin, schematic | every state, every corner | 61.95 degrees worst | at least 55 | opamp_loop |
+| Op-amp supply current | each, IBIAS input left out | 10.62 to 10.74 uA | | opamp_loop |
+| Comparator offset after auto-zero | 30 mismatch draws, every corner | -0.371 to +0.488 mV | ±0.9 mV | comparator_az |
+| Bias start-up | 20 us supply ramp, every corner | 13.0 to 18.8 us | 100 us | bias_startup |
 | Bias final current ratio | every corner | 1.000 | 0.9 to 1.1 | bias_startup |
+| Bias supply current | core and three 0.5 uA outputs | 2.39 to 2.61 uA | | bias_startup |
+
+The supply current budget of the plan, against what the benches print at tt,
+follows. The tracking Rz's replica branches add about 0.4 uA to each op-amp
+(10.64 uA, opamp_loop, against 10.23 uA before them), and the macro draws
+26.97 uA of its 30 uA.
+
+| Block | Plan (uA) | Figure at tt (uA) | Run |
+|---|---|---|---|
+| bias_vt, with its three outputs | 2.5 | 2.48 | bias_startup |
+| opamp_fd, each, IBIAS left out | 9.5 | 10.64 | opamp_loop |
+| comparator, logic, drivers and leakage | 5.0 | 3.21, the rest of the total | supply less the above |
+| Whole macro | 26.5 | 26.97 | supply |
 
 Figure 1 shows the residue and the reference through one conversion, and
 Figure 2 the start-up of the current reference.
@@ -81,3 +108,5 @@ The error-compensating converter of the dissertation was built in a single
 | 10 bits in place of 12 | The 0.5 pF unit capacitors that kT/C noise and hot leakage need keep the op-amp load within the microamp budget only at 10 bits. |
 | Microamp bias from a threshold-referenced source | The whole macro runs on 30 uA, so each op-amp has 9.5 uA and the comparator 3 uA. |
 | A zero node for the sampling capacitors | Ca is zeroed at the reference's common mode rather than the input's, so the reference outputs are not lifted when Ca first joins them. |
+| Cx on the integrator's summing nodes | The input's 0.9 V common mode and the reference's 0.45 V differ at 1.8 V. Cx, stepped from VSS to VDD as Ca's bottoms are zeroed, returns that common-mode charge, so Cf carries only the residue. |
+
