@@ -43,7 +43,7 @@ The fifteen findings of the first review follow. All were judged serious.
      - The latch's kickback, coinciding with S_cf opening, is stored on Cf and carried into every later step.
      - serious
      - S_cf opens at R2k+2, half a period after the strobe.
-     - make kickback saves the residue and Cf's charge around the strobe of s1 at tt and plots them in doc/plots/kickback.png; convert prints the kick at the first two firings (kick_at_firing0_lsb, kick_at_firing1_lsb).
+     - make kickback saves the residue and Cf's charge around the strobe of s1 at tt and plots them in doc/plots/kickback.png: the strobe kicks Cf's charge by about 2.5 fC, which recovers within 300 ns, and Cf's charge just before S_cf opens differs from that before the strobe by 0.013 LSB (code 700, refnet core extracted, op-amp schematic); convert prints the kick at the first two firings (kick_at_firing0_lsb, kick_at_firing1_lsb).
    * - 4
      - The integrator's own offset is outside an auto-zero with shorted comparator inputs.
      - serious
@@ -63,17 +63,17 @@ The fifteen findings of the first review follow. All were judged serious.
      - A PMOS-input integrator at 0.9 V has under 0.07 V of tail headroom at 1.7 V and -20 C, and a regular-threshold mirror in bias_vt has no operating point.
      - serious
      - Integrator and comparator at 0.75 V through CMFB weights 3:2:1, low-threshold gates on 0.6 to 1.2 V nodes, a pfet_01v8_lvt mirror.
-     - opamp_loop and convert at ss_cold; the crossing run at ss, 1.7 V, hot, and each op-amp's operating-point report are pending.
+     - opamp_loop and convert at ss_cold; each block's shortest bench at five crossings, recorded in doc/crossings.md (make crossings). The op-amps' operating-point report is not made (signoff/pending).
    * - 8
      - Shorted bottom-plate pairs that float through tracking drift, and shift the reference summing nodes at the first move.
      - serious
      - Every bottom plate is driven while tracking, C2 to C4 go to zero at R0 with the reset closed, and C3 and C4 are the feedback from F0.
-     - convert_powerup converts after a 20 us supply ramp at every corner (row convert_powerup); convert after 1 ms of idle at ff_hot is pending.
+     - convert_powerup converts after a 20 us supply ramp at every corner (row convert_powerup); make idle converts input 700 to 700 after 1 ms of tracking at ff_hot (convert_idle, refnet core extracted, op-amp schematic).
    * - 9
      - I = Vgs/R falls to about 0.85 of typical at the slow crossing, so a 100 ns time constant planned at tt becomes 140 ns.
      - serious
      - The op-amps are sized for 100 ns at that crossing, at 9.5 uA each.
-     - opamp_loop prints unity-gain frequency and phase margin; the crossing run outside CI is recorded in the design notes; convert at ss_cold.
+     - opamp_loop prints unity-gain frequency and phase margin; at the five crossings of doc/crossings.md the margin is 60.2 degrees or more; convert at ss_cold.
    * - 10
      - Half periods of 0.52 us at 960 kHz cannot hold ten time constants at the planned current.
      - serious

@@ -19,32 +19,33 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 CONFIG = "signoff/extra/long.toml"
 CORNERS = ["ss_hot_low", "ff_hot_low", "ss_cold_high", "ss_cold_passive_low", "ff_hot_passive_high"]
 
-# block, bench, extra arguments, figures kept for the table
+# block, bench, extra arguments, figures kept for the table. refnet's deck
+# asks for the statistical models, so it runs two draws, the fewest allowed.
 BENCHES = [
-    ("bias_vt",    "bias_startup",  [],                         ["settle_us", "final_ratio"]),
-    ("opamp_fd",   "opamp_loop",    [],                         ["dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg"]),
-    ("refnet",     "refnet",        [],                         ["half_error_lsb", "quarter_error_lsb", "eighth_error_lsb"]),
-    ("comparator", "comparator_az", [],                         ["offset_mv"]),
-    ("sampler",    "convert",       ["--at", "input_code=1015"], ["code_error_lsb", "rail_margin_v"]),
+    ("bias_vt",    "bias_startup",  ["--samples", "0"], ["settle_us", "final_ratio"]),
+    ("opamp_fd",   "opamp_loop",    ["--samples", "0"], ["dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg"]),
+    ("refnet",     "refnet",        ["--samples", "2"], ["half_error_lsb", "quarter_error_lsb", "eighth_error_lsb"]),
+    ("comparator", "comparator_az", ["--samples", "0"], ["offset_mv"]),
+    ("sampler",    "convert",       ["--samples", "0", "--at", "input_code=1015"],
+     ["code_error_lsb", "decision_faults", "rail_margin_v"]),
 ]
 
 
 def command(bench, corner, extra):
     out = f"build/crossings/{corner}/{bench}"
-    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", out, *extra]
+    return ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out, *extra]
 
 
 def run(bench, corner, extra):
-    """Figures printed by one run, as {name: [values]}, and the bench's own line
-    if it printed no figure at all."""
+    """Figures that the run's logs print, as {name: [values]}, and the bench's
+    own line if they hold no figure at all."""
     done = subprocess.run(command(bench, corner, extra), cwd=ROOT, capture_output=True, text=True)
     figures = {}
-    head = f"{bench} {corner}"
-    lines = [line for line in done.stdout.splitlines() if line.startswith(head)]
-    for line in lines:
-        for name, value in re.findall(r"(\w+)=(\S+?)(?:,|$)", line.split(":", 1)[-1]):
+    for log in sorted((ROOT / "build" / "crossings" / corner / bench / "spec" / bench).glob("*/run.log")):
+        for name, value in re.findall(r"^(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", log.read_text(), re.MULTILINE):
             figures.setdefault(name, []).append(value)
-    problem = "" if figures else (lines[0] if lines else f"no line from {bench} (exit {done.returncode})")
+    lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
+    problem = "" if figures else (lines[0] if lines else f"no figure from {bench} (exit {done.returncode})")
     return figures, problem
 
 
@@ -54,7 +55,12 @@ def cell(figures, names, problem):
     shown = []
     for name in names:
         values = figures.get(name)
-        shown.append(f"{name} {', '.join(values)}" if values else f"{name} missing")
+        if not values:
+            shown.append(f"{name} missing")
+            continue
+        numbers = sorted(float(value) for value in values)
+        low, high = f"{numbers[0]:.4g}", f"{numbers[-1]:.4g}"
+        shown.append(f"{name} {low}" if low == high else f"{name} {low} to {high}")
     return "; ".join(shown)
 
 
@@ -84,6 +90,8 @@ def main(jobs):
             lines.append(f"| {corner} | {block} | {bench} | {cell(figures, names, problem)} |")
     lines += ["", "Each run is repeated by the following command, with CORNER and BENCH from the table.", "",
               "    signoff sim signoff/extra/long.toml BENCH --corner CORNER --samples 0",
+              "", "refnet takes `--samples 2` in place of `--samples 0`, because its deck asks",
+              "for the statistical models.",
               "", "The sampler's run adds `--at input_code=1015`."]
     (ROOT / "doc" / "crossings.md").write_text("\n".join(lines) + "\n")
 
