@@ -171,15 +171,7 @@ def comparator():
     for number, (title, rows) in enumerate(SECTIONS):
         x0 = SECTION_WIDTH * number
         sheet.text(title, x0 - 40, -120, 0.3)
-        for index, row in enumerate(rows):
-            x = x0 + COLUMN * (index // PER_COLUMN)
-            y = ROW * (index % PER_COLUMN)
-            if row[1] == "cap":
-                name, _, side, top, bottom, why = row
-                sheet.cap(name, side, top, bottom, x, y, why)
-            else:
-                name, kind, w, l, drain, gate, source, body, why = row
-                sheet.mos(name, kind, w, l, drain, gate, source, body, x, y, why)
+        sheet.table(rows, x0, COLUMN, ROW, PER_COLUMN)
     return sheet.write(note=False)
 
 

@@ -176,15 +176,7 @@ def opamp_fd():
     x0 = 0
     for title, rows in SECTIONS:
         sheet.text(title, x0 - 40, -120, 0.3)
-        for index, row in enumerate(rows):
-            x = x0 + COLUMN * (index // PER_COLUMN)
-            y = ROW * (index % PER_COLUMN)
-            if row[1] == "cap":
-                name, _, side, top, bottom, why = row
-                sheet.cap(name, side, top, bottom, x, y, why)
-            else:
-                name, kind, w, l, drain, gate_net, source, body, why = row
-                sheet.mos(name, kind, w, l, drain, gate_net, source, body, x, y, why)
+        sheet.table(rows, x0, COLUMN, ROW, PER_COLUMN)
         x0 += COLUMN * ((len(rows) - 1) // PER_COLUMN + 1) + SECTION_GAP
     return sheet.write(note=False)
 
