@@ -110,6 +110,12 @@ xcore vdd 0 vinp vinn vref ph1 ph2
 
 * Steps of up to 40 ns moved the residues by under 0.2 mV against 5 ns, at
 * half the run time.
+
+* KLU gives the same figures as the sparse solver (tt, code 512) in about 7%
+* less time. Device bypass is left off, because it moved the first transfer
+* at ss_cold, code 1015, by 0.06 LSB away from a run at reltol 1e-4 and 10 ns
+* steps.
+.options klu
 .tran 5n {t_stop} 0 40n
 .save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(eoc)
 .save v(xcore.int_outp) v(xcore.int_outn) v(xcore.refp) v(xcore.refn)
