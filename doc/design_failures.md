@@ -543,3 +543,24 @@ extraction in the CMFB or on the summing nodes, which the opamp_loop bench,
 driven differentially, does not show. The converter benches keep the
 op-amp's schematic until it is found.
 
+
+At tt, code 512, the extraction converts to 514 (bit b1), while the residue
+10 ns before the first strobe agrees with the schematic run's within 15 uV
+and the first transfer stays at +0.146 LSB. The error therefore builds up in
+the later steps, not at the first transfer.
+
+## 13 CI run time
+
+**Shorter lead-in moves the rail margin.** A lead-in of 6.25 clocks, as in
+the supply bench, halved the run of convert at tt, code 512 (53 s against
+135 s of one core), but the rail margin fell from 0.184 to 0.109 V. The
+integrator's common mode is still settling from the operating point, where
+the CMFB capacitors hold no charge, when the conversion starts. The lead-in
+stays at 10.25 clocks.
+
+**Device bypass moves the first transfer.** KLU with device bypass cut the
+same run to 85 s with the code and rail margin unchanged, but at ss_cold,
+code 1015, the first transfer moved to +0.002 LSB, against -0.063 LSB at
+reltol 1e-4 with 10 ns steps and -0.056 LSB with KLU alone. The converter
+benches use KLU without bypass. comparator_az, whose figure is a flip point
+searched to 39 uV, takes both.
