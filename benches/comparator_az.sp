@@ -37,11 +37,6 @@ comparator_az
 * capped at 10 ns, because at 50 ns a decision against 75 mV was still seen.
 .option reltol=1e-4 trtol=1 abstol=1e-10
 
-* KLU and device bypass cut the run by about a quarter. Against runs without
-* them the offset moved by 0.3 uV at tt, sample 5, and by 59 uV at ss_cold,
-* sample 1, where one decision was undecided in both runs.
-.options klu bypass=1
-
 * ------------------------------------------------------------------------------
 * Supplies, references and bias currents
 * ------------------------------------------------------------------------------
