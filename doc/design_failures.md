@@ -562,5 +562,11 @@ stays at 10.25 clocks.
 same run to 85 s with the code and rail margin unchanged, but at ss_cold,
 code 1015, the first transfer moved to +0.002 LSB, against -0.063 LSB at
 reltol 1e-4 with 10 ns steps and -0.056 LSB with KLU alone. The converter
-benches use KLU without bypass. comparator_az, whose figure is a flip point
-searched to 39 uV, takes both.
+benches use KLU without bypass.
+
+**Device bypass in the comparator search.** comparator_az with KLU and
+device bypass ran about a quarter faster, and its offset moved by 0.3 uV at
+tt, sample 5. In the CI run that followed, ff_hot sample 8 read -6.8 mV
+against 0.49 mV or less for every draw without bypass, and the known-answer
+tests of the search failed on the changed deck. The bench is back on the
+sparse solver without bypass.
