@@ -23,7 +23,9 @@ CORNERS = ["ss_hot_low", "ff_hot_low", "ss_cold_high", "ss_cold_passive_low", "f
 # asks for the statistical models, so it runs two draws, the fewest allowed.
 BENCHES = [
     ("bias_vt",    "bias_startup",  ["--samples", "0"], ["settle_us", "final_ratio"]),
-    ("opamp_fd",   "opamp_loop",    ["--samples", "0"], ["dc_gain_db", "phase_margin_deg", "cm_phase_margin_deg"]),
+    ("opamp_fd",   "opamp_loop",    ["--samples", "0"],
+     ["dc_gain_db", "unity_gain_mhz", "phase_margin_deg", "cm_phase_margin_deg"]),
+    ("opamp_fd",   "opamp_op",      ["--samples", "0"], ["saturation_margin_v", "least_saturated"]),
     ("refnet",     "refnet",        ["--samples", "2"], ["half_error_lsb", "quarter_error_lsb", "eighth_error_lsb"]),
     ("comparator", "comparator_az", ["--samples", "0"], ["offset_mv"]),
     ("sampler",    "convert",       ["--samples", "0", "--at", "input_code=1015"],
@@ -36,14 +38,27 @@ def command(bench, corner, extra):
     return ["signoff", "sim", CONFIG, bench, "--corner", corner, "-j", "1", "--out", out, *extra]
 
 
+def parse(text):
+    """Figures printed as "name = number", and the least saturated device."""
+    figures = {}
+    for name, value in re.findall(r"^(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", text, re.MULTILINE):
+        figures.setdefault(name, []).append(value)
+
+    # opamp_op prints one device and margin a state; keep the least
+    pairs = re.findall(r"^least_saturated\s+(\S+)\s*\nsaturation_margin_v\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", text, re.MULTILINE)
+    if pairs:
+        figures["least_saturated"] = [min(pairs, key=lambda pair: float(pair[1]))[0]]
+    return figures
+
+
 def run(bench, corner, extra):
     """Figures that the run's logs print, as {name: [values]}, and the bench's
     own line if they hold no figure at all."""
     done = subprocess.run(command(bench, corner, extra), cwd=ROOT, capture_output=True, text=True)
     figures = {}
     for log in sorted((ROOT / "build" / "crossings" / corner / bench / "spec" / bench).glob("*/run.log")):
-        for name, value in re.findall(r"^(\w+)\s*=\s*(-?[\d.]+(?:e[-+]?\d+)?)\s*$", log.read_text(), re.MULTILINE):
-            figures.setdefault(name, []).append(value)
+        for name, values in parse(log.read_text()).items():
+            figures.setdefault(name, []).extend(values)
     lines = [line for line in done.stdout.splitlines() if line.startswith(f"{bench} {corner}")]
     problem = "" if figures else (lines[0] if lines else f"no figure from {bench} (exit {done.returncode})")
     return figures, problem
@@ -57,6 +72,9 @@ def cell(figures, names, problem):
         values = figures.get(name)
         if not values:
             shown.append(f"{name} missing")
+            continue
+        if name == "least_saturated":
+            shown.append(f"{name} {', '.join(sorted(set(values)))}")
             continue
         numbers = sorted(float(value) for value in values)
         low, high = f"{numbers[0]:.4g}", f"{numbers[-1]:.4g}"
@@ -78,8 +96,10 @@ def main(jobs):
         "Each block's shortest bench was run once, without mismatch, at every",
         "crossing of signoff/extra/long.toml. The refnet core is simulated from its",
         "extraction and the other blocks from their schematics, as in",
-        "signoff/sporit.toml. The table gives what each run printed, and the",
-        "command that repeats it follows.",
+        "signoff/sporit.toml. opamp_op is the op-amp's operating-point report: the",
+        "least drain-source voltage above saturation over every device of both",
+        "op-amps in every feedback state, and the device that has it. The table",
+        "gives what each run printed, and the command that repeats it follows.",
         "",
         "| Corner | Block | Bench | Figures |",
         "|---|---|---|---|",
