@@ -28,6 +28,7 @@ BENCHES = [
     ("opamp_fd",   "opamp_op",      ["--samples", "0"], ["saturation_margin_v", "least_saturated"]),
     ("refnet",     "refnet",        ["--samples", "2"], ["half_error_lsb", "quarter_error_lsb", "eighth_error_lsb"]),
     ("comparator", "comparator_az", ["--samples", "0"], ["offset_mv"]),
+    ("comparator", "strobe_delay",  ["--samples", "0"], ["fire_delay_ns"]),
     ("sampler",    "convert",       ["--samples", "0", "--at", "input_code=1015"],
      ["code_error_lsb", "decision_faults", "rail_margin_v"]),
 ]

@@ -201,6 +201,43 @@ residual of a stored offset to about 1/60, but pulled the preamp's output
 common mode down to 0.49 V at ff_hot, where the latch's own offset showed
 through: with mismatch, 5 of 30 draws were outside the limit.
 
+**Strobe delay outside the resolved window at the passive crossings.** The
+latch fires when the 40 fF MIM capacitor CD has been discharged by MDS, whose
+current is a copy of bias_vt's Vgs/R current, so the delay follows the poly
+resistor, the MIM capacitor and the threshold together. The bench
+strobe_delay (bias_vt and the comparator alone, strobed once with 1 mV at the
+input, schematic, no mismatch) gave these delays from STROBE to FIREB. The
+rows with resistors and capacitors at different levels were run with plain
+ngspice on the same deck and the kit's mixed res and cap corner files,
+because signoff sets both to one level; the others are `signoff sim
+signoff/extra/long.toml strobe_delay --corner NAME`.
+
+| Process, temperature, supply | Resistors, capacitors | Delay |
+|---|---|---|
+| tt, 27 C, 1.8 V | typical | 545 ns |
+| ss, -20 C, 1.7 V | high, high (ss_cold) | 618 ns |
+| ss, -20 C, 1.7 V | low, high | 435 ns |
+| ss, -20 C, 1.7 V | low, low (passives low) | 335 ns |
+| ff, 85 C, 1.9 V | low, low (ff_hot) | 484 ns |
+| ff, 85 C, 1.9 V | high, low | 711 ns |
+| ff, 85 C, 1.9 V | low, high | 630 ns |
+| ff, 85 C, 1.9 V | high, high (passives high) | 925 ns |
+
+The resistor alone moves the delay by a factor of 1.47 and the capacitor by
+1.30. An NMOS gate capacitor of 2.4 by 2 um in place of CD, in inversion over
+the whole swing, takes out the capacitor's part (same deck, comparator
+netlist edited by hand, not kept): 499 ns at tt, 494 ns at
+ss_cold, 508 ns at ff_hot, 746 ns with passives high. With passives low it
+still fires at 348 ns, because the resistor and the threshold move the Vgs/R
+current in the same direction there. The spread of 348 to 746 ns is wider
+than the bench's resolved window (400 to 752 ns after the strobe) in ratio,
+so no size of that capacitor fits both crossings, and CD stays a MIM
+capacitor. A delay that fits needs a current that does not follow the poly
+resistor, or a firing timed from the clock, which changes the plan's timing.
+Both crossings keep every decision in agreement with the preamp. With
+passives high the latch fires 117 ns before the logic takes its output, half
+a period (1042 ns) after the strobe.
+
 ## 6 Supply bench
 
 **Too slow to finish.** With the logic as 3245 kit transistors, the first
