@@ -51,18 +51,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 0 0 0 {name=C4p model=cap_mim_m3_1 W=15.62
 C {lab_pin.sym} 360 -30 0 0 {name=l7 lab=t4p}
 C {lab_pin.sym} 360 30 0 0 {name=l8 lab=b4p}
 T {0.5 pF unit, kT/C and leakage} 390 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 200 0 0 {name=Mrstpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 200 0 0 {name=Mrstpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 170 0 0 {name=l9 lab=SUMP}
 C {lab_pin.sym} -20 200 0 0 {name=l10 lab=REF_RESET_GN}
 C {lab_pin.sym} 20 230 0 0 {name=l11 lab=OUTP}
 C {lab_pin.sym} 20 200 0 0 {name=l12 lab=VSS}
-T {reset, min for injection} 40 190 0 0 0.2 0.2 {}
+T {reset, lvt NMOS for charge spread} 40 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 200 0 0 {name=Mrstpp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 170 0 0 {name=l13 lab=OUTP}
 C {lab_pin.sym} 240 200 0 0 {name=l14 lab=REF_RESET_GP}
 C {lab_pin.sym} 280 230 0 0 {name=l15 lab=SUMP}
 C {lab_pin.sym} 280 200 0 0 {name=l16 lab=VDD}
-T {reset, min for injection} 300 190 0 0 0.2 0.2 {}
+T {reset, lvt NMOS for charge spread} 300 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 320 0 0 {name=Mb1vpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 290 0 0 {name=l17 lab=b1p}
 C {lab_pin.sym} -20 320 0 0 {name=l18 lab=B1_VR_GN}
@@ -183,54 +183,54 @@ C {lab_pin.sym} 240 1400 0 0 {name=l94 lab=B34_OUT_GP}
 C {lab_pin.sym} 280 1430 0 0 {name=l95 lab=b4p}
 C {lab_pin.sym} 280 1400 0 0 {name=l96 lab=VDD}
 T {to output} 300 1390 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1520 0 0 {name=Mt2spn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1520 0 0 {name=Mt2spn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1490 0 0 {name=l97 lab=t2p}
 C {lab_pin.sym} -20 1520 0 0 {name=l98 lab=T23_SUM_GN}
 C {lab_pin.sym} 20 1550 0 0 {name=l99 lab=SUMP}
 C {lab_pin.sym} 20 1520 0 0 {name=l100 lab=VSS}
-T {top, min for injection} 40 1510 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 40 1510 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1520 0 0 {name=Mt2spp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1490 0 0 {name=l101 lab=SUMP}
 C {lab_pin.sym} 240 1520 0 0 {name=l102 lab=T23_SUM_GP}
 C {lab_pin.sym} 280 1550 0 0 {name=l103 lab=t2p}
 C {lab_pin.sym} 280 1520 0 0 {name=l104 lab=VDD}
-T {top, min for injection} 300 1510 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1640 0 0 {name=Mt3spn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {top, lvt NMOS for charge spread} 300 1510 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1640 0 0 {name=Mt3spn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1610 0 0 {name=l105 lab=t3p}
 C {lab_pin.sym} -20 1640 0 0 {name=l106 lab=T23_SUM_GN}
 C {lab_pin.sym} 20 1670 0 0 {name=l107 lab=SUMP}
 C {lab_pin.sym} 20 1640 0 0 {name=l108 lab=VSS}
-T {top, min for injection} 40 1630 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 40 1630 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1640 0 0 {name=Mt3spp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1610 0 0 {name=l109 lab=SUMP}
 C {lab_pin.sym} 240 1640 0 0 {name=l110 lab=T23_SUM_GP}
 C {lab_pin.sym} 280 1670 0 0 {name=l111 lab=t3p}
 C {lab_pin.sym} 280 1640 0 0 {name=l112 lab=VDD}
-T {top, min for injection} 300 1630 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1760 0 0 {name=Mt34pn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {top, lvt NMOS for charge spread} 300 1630 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1760 0 0 {name=Mt34pn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1730 0 0 {name=l113 lab=t3p}
 C {lab_pin.sym} -20 1760 0 0 {name=l114 lab=T23_SUM_INV_GN}
 C {lab_pin.sym} 20 1790 0 0 {name=l115 lab=t4p}
 C {lab_pin.sym} 20 1760 0 0 {name=l116 lab=VSS}
-T {C3 top to C4 top} 40 1750 0 0 0.2 0.2 {}
+T {C3 top to C4 top, lvt NMOS} 40 1750 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1760 0 0 {name=Mt34pp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1730 0 0 {name=l117 lab=t4p}
 C {lab_pin.sym} 240 1760 0 0 {name=l118 lab=T23_SUM_INV_GP}
 C {lab_pin.sym} 280 1790 0 0 {name=l119 lab=t3p}
 C {lab_pin.sym} 280 1760 0 0 {name=l120 lab=VDD}
-T {C3 top to C4 top} 300 1750 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1880 0 0 {name=Mt4spn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {C3 top to C4 top, lvt NMOS} 300 1750 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1880 0 0 {name=Mt4spn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1850 0 0 {name=l121 lab=t4p}
 C {lab_pin.sym} -20 1880 0 0 {name=l122 lab=T4_SUM_GN}
 C {lab_pin.sym} 20 1910 0 0 {name=l123 lab=SUMP}
 C {lab_pin.sym} 20 1880 0 0 {name=l124 lab=VSS}
-T {top, min for injection} 40 1870 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 40 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1880 0 0 {name=Mt4spp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1850 0 0 {name=l125 lab=SUMP}
 C {lab_pin.sym} 240 1880 0 0 {name=l126 lab=T4_SUM_GP}
 C {lab_pin.sym} 280 1910 0 0 {name=l127 lab=t4p}
 C {lab_pin.sym} 280 1880 0 0 {name=l128 lab=VDD}
-T {top, min for injection} 300 1870 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 300 1870 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1600 0 0 0 {name=C1n model=cap_mim_m3_1 W=15.62 L=15.62 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1600 -30 0 0 {name=l129 lab=SUMN}
 C {lab_pin.sym} 1600 30 0 0 {name=l130 lab=b1n}
@@ -247,18 +247,18 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 1960 0 0 0 {name=C4n model=cap_mim_m3_1 W=15.6
 C {lab_pin.sym} 1960 -30 0 0 {name=l135 lab=t4n}
 C {lab_pin.sym} 1960 30 0 0 {name=l136 lab=b4n}
 T {0.5 pF unit, kT/C and leakage} 1990 -10 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 200 0 0 {name=Mrstnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 200 0 0 {name=Mrstnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l137 lab=SUMN}
 C {lab_pin.sym} 1580 200 0 0 {name=l138 lab=REF_RESET_GN}
 C {lab_pin.sym} 1620 230 0 0 {name=l139 lab=OUTN}
 C {lab_pin.sym} 1620 200 0 0 {name=l140 lab=VSS}
-T {reset, min for injection} 1640 190 0 0 0.2 0.2 {}
+T {reset, lvt NMOS for charge spread} 1640 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 200 0 0 {name=Mrstnp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 170 0 0 {name=l141 lab=OUTN}
 C {lab_pin.sym} 1840 200 0 0 {name=l142 lab=REF_RESET_GP}
 C {lab_pin.sym} 1880 230 0 0 {name=l143 lab=SUMN}
 C {lab_pin.sym} 1880 200 0 0 {name=l144 lab=VDD}
-T {reset, min for injection} 1900 190 0 0 0.2 0.2 {}
+T {reset, lvt NMOS for charge spread} 1900 190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 320 0 0 {name=Mb1vnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 290 0 0 {name=l145 lab=b1n}
 C {lab_pin.sym} 1580 320 0 0 {name=l146 lab=B1_VR_GN}
@@ -331,52 +331,52 @@ C {lab_pin.sym} 1840 920 0 0 {name=l190 lab=B34_OUT_GP}
 C {lab_pin.sym} 1880 950 0 0 {name=l191 lab=b4n}
 C {lab_pin.sym} 1880 920 0 0 {name=l192 lab=VDD}
 T {to output} 1900 910 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1040 0 0 {name=Mt2snn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1040 0 0 {name=Mt2snn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 0 {name=l193 lab=t2n}
 C {lab_pin.sym} 1580 1040 0 0 {name=l194 lab=T23_SUM_GN}
 C {lab_pin.sym} 1620 1070 0 0 {name=l195 lab=SUMN}
 C {lab_pin.sym} 1620 1040 0 0 {name=l196 lab=VSS}
-T {top, min for injection} 1640 1030 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 1640 1030 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 1040 0 0 {name=Mt2snp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 1010 0 0 {name=l197 lab=SUMN}
 C {lab_pin.sym} 1840 1040 0 0 {name=l198 lab=T23_SUM_GP}
 C {lab_pin.sym} 1880 1070 0 0 {name=l199 lab=t2n}
 C {lab_pin.sym} 1880 1040 0 0 {name=l200 lab=VDD}
-T {top, min for injection} 1900 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1160 0 0 {name=Mt3snn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {top, lvt NMOS for charge spread} 1900 1030 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1160 0 0 {name=Mt3snn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1130 0 0 {name=l201 lab=t3n}
 C {lab_pin.sym} 1580 1160 0 0 {name=l202 lab=T23_SUM_GN}
 C {lab_pin.sym} 1620 1190 0 0 {name=l203 lab=SUMN}
 C {lab_pin.sym} 1620 1160 0 0 {name=l204 lab=VSS}
-T {top, min for injection} 1640 1150 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 1640 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 1160 0 0 {name=Mt3snp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 1130 0 0 {name=l205 lab=SUMN}
 C {lab_pin.sym} 1840 1160 0 0 {name=l206 lab=T23_SUM_GP}
 C {lab_pin.sym} 1880 1190 0 0 {name=l207 lab=t3n}
 C {lab_pin.sym} 1880 1160 0 0 {name=l208 lab=VDD}
-T {top, min for injection} 1900 1150 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1280 0 0 {name=Mt34nn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {top, lvt NMOS for charge spread} 1900 1150 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1280 0 0 {name=Mt34nn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1250 0 0 {name=l209 lab=t3n}
 C {lab_pin.sym} 1580 1280 0 0 {name=l210 lab=T23_SUM_INV_GN}
 C {lab_pin.sym} 1620 1310 0 0 {name=l211 lab=t4n}
 C {lab_pin.sym} 1620 1280 0 0 {name=l212 lab=VSS}
-T {C3 top to C4 top} 1640 1270 0 0 0.2 0.2 {}
+T {C3 top to C4 top, lvt NMOS} 1640 1270 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 1280 0 0 {name=Mt34np L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 1250 0 0 {name=l213 lab=t4n}
 C {lab_pin.sym} 1840 1280 0 0 {name=l214 lab=T23_SUM_INV_GP}
 C {lab_pin.sym} 1880 1310 0 0 {name=l215 lab=t3n}
 C {lab_pin.sym} 1880 1280 0 0 {name=l216 lab=VDD}
-T {C3 top to C4 top} 1900 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 1400 0 0 {name=Mt4snn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {C3 top to C4 top, lvt NMOS} 1900 1270 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1400 0 0 {name=Mt4snn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1370 0 0 {name=l217 lab=t4n}
 C {lab_pin.sym} 1580 1400 0 0 {name=l218 lab=T4_SUM_GN}
 C {lab_pin.sym} 1620 1430 0 0 {name=l219 lab=SUMN}
 C {lab_pin.sym} 1620 1400 0 0 {name=l220 lab=VSS}
-T {top, min for injection} 1640 1390 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 1640 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 1400 0 0 {name=Mt4snp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 1370 0 0 {name=l221 lab=SUMN}
 C {lab_pin.sym} 1840 1400 0 0 {name=l222 lab=T4_SUM_GP}
 C {lab_pin.sym} 1880 1430 0 0 {name=l223 lab=t4n}
 C {lab_pin.sym} 1880 1400 0 0 {name=l224 lab=VDD}
-T {top, min for injection} 1900 1390 0 0 0.2 0.2 {}
+T {top, lvt NMOS for charge spread} 1900 1390 0 0 0.2 0.2 {}
 T {Generated by cells/switch_cells.py. Edit the script, not this sheet.} -600 -560 0 0 0.4 0.4 {}

@@ -32,7 +32,13 @@ TG_SIZES = {
     "lvt": (("nlvt", 0.42, 0.15), ("plvt", 0.42, 0.35)),
     "lvt_wide": (("nlvt", 1.0, 0.15), ("plvt", 1.0, 0.35)),
     "lvt_n": (("nlvt", 0.42, 0.15), ("p", 0.42, 0.15)),
+    "top": (("nlvt", 0.42, 0.15), ("p", 0.84, 0.15)),
 }
+
+# The refnet top plate switches take nfet_01v8_lvt. At minimum size the kit
+# gives nfet_01v8 a threshold spread of about 56 mV against 22 mV, and the
+# P to N spread of their channel charge is the zero residual of the
+# references. Their PMOS is off at 0.45 V and only balances the overlap.
 
 UNIT_SIDE = 15.62   # 0.5 pF cap_mim_m3_1 unit
 CA_SIDE   = 22.2    # 1 pF
@@ -193,7 +199,7 @@ def refnet_core(gates):
             sheet.cap(f"C{k}{side.lower()}", UNIT_SIDE, t[k], b[k], x + 120 * (k - 1), y, "0.5 pF unit, kT/C and leakage")
         y += 200
         rows = [
-            ("rst",  "reg", summing, out, "ref_reset", "reset, min for injection"),
+            ("rst",  "top", summing, out, "ref_reset", "reset, lvt NMOS for charge spread"),
             ("b1v",  "lvt" if side == "P" else "reg", b[1], plus, "b1_vr", "to +Vr, lvt at 0.9 V"),
             ("b1z",  "reg", b[1], f"b1{other.lower()}", "b1_zero", "zero short"),
             ("b1o",  "reg", b[1], out, "b1_out", "to output"),
@@ -204,10 +210,10 @@ def refnet_core(gates):
             ("b3o",  "reg", b[3], out, "b34_out", "to output"),
             ("b4z",  "reg", b[4], f"b4{other.lower()}", "b34_zero", "zero short"),
             ("b4o",  "reg", b[4], out, "b34_out", "to output"),
-            ("t2s",  "reg", t[2], summing, "t23_sum", "top, min for injection"),
-            ("t3s",  "reg", t[3], summing, "t23_sum", "top, min for injection"),
-            ("t34",  "reg", t[3], t[4], "t34", "C3 top to C4 top"),
-            ("t4s",  "reg", t[4], summing, "t4_sum", "top, min for injection"),
+            ("t2s",  "top", t[2], summing, "t23_sum", "top, lvt NMOS for charge spread"),
+            ("t3s",  "top", t[3], summing, "t23_sum", "top, lvt NMOS for charge spread"),
+            ("t34",  "top", t[3], t[4], "t34", "C3 top to C4 top, lvt NMOS"),
+            ("t4s",  "top", t[4], summing, "t4_sum", "top, lvt NMOS for charge spread"),
         ]
         for name, size, a, b_net, line, why in rows:
             # each zero short sits on the P side only, between the two bottoms

@@ -104,11 +104,11 @@ proc side {s plus size} {
     set sum SUM[string toupper $s]
     set out OUT[string toupper $s]
     return [list \
-        [list reg t4$s $sum T4_SUM] \
-        [list reg t3$s t4$s T23_SUM_INV] \
-        [list reg t3$s $sum T23_SUM] \
-        [list reg t2$s $sum T23_SUM] \
-        [list reg $sum $out REF_RESET] \
+        [list top t4$s $sum T4_SUM] \
+        [list top t3$s t4$s T23_SUM_INV] \
+        [list top t3$s $sum T23_SUM] \
+        [list top t2$s $sum T23_SUM] \
+        [list top $sum $out REF_RESET] \
         [list $size b1$s $plus B1_VR] \
         [list reg b1$s $out B1_OUT] \
         [list $size b2$s $plus B2_VR] \
@@ -117,7 +117,7 @@ proc side {s plus size} {
         [list reg b4$s $out B34_OUT]]
 }
 
-set sizes {reg {n p} lvt {nlvt plvt}}
+set sizes {reg {n p} lvt {nlvt plvt} top {nlvt p}}
 set gates [side p VREF lvt]
 foreach k {1 2 3 4} line {B1_ZERO B2_ZERO B34_OUT_INV B34_OUT_INV} {
     lappend gates [list reg b${k}p b${k}n $line]
