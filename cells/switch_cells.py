@@ -112,18 +112,28 @@ class Schematic:
 # Building blocks
 # ------------------------------------------------------------------------------
 
-def driver(sheet, line, x, y, invert=False, ports=False):
+def driver(sheet, line, x, y, invert=False, ports=False, lag=False):
     """Break-before-make driver: the gates turn off one gate delay after the
-    line falls and turn on after the two long-channel inverters' delay.
+    line falls and turn on after the two long-channel inverters' delay. With
+    lag, two more long-channel inverters delay both edges.
     Returns the nets (gate of the NMOS, gate of the PMOS), in capitals where
     they are ports of the sheet."""
     source = line
+    if lag:
+        prefix = f"{line}_c" if invert else line
+        lag1, lagged = f"{prefix}_lag1", f"{prefix}_lag"
+        sheet.mos(f"M{prefix}_l1p", "p", 0.42, 2.0, lag1, line, "VDD", "VDD", x, y, "L=2, bottom plate lag")
+        sheet.mos(f"M{prefix}_l1n", "n", 0.42, 2.0, lag1, line, "VSS", "VSS", x, y + 80, "L=2, bottom plate lag")
+        sheet.mos(f"M{prefix}_l2p", "p", 0.42, 2.0, lagged, lag1, "VDD", "VDD", x + 260, y, "L=2, bottom plate lag")
+        sheet.mos(f"M{prefix}_l2n", "n", 0.42, 2.0, lagged, lag1, "VSS", "VSS", x + 260, y + 80, "L=2, bottom plate lag")
+        source = lagged
+        x += 520
     if invert:
+        sheet.mos(f"M{line}_ip", "p", 0.42, 0.15, f"{line}_inv", source, "VDD", "VDD", x, y, "complement, min")
+        sheet.mos(f"M{line}_in", "n", 0.42, 0.15, f"{line}_inv", source, "VSS", "VSS", x, y + 80, "complement, min")
         source = f"{line}_inv"
-        sheet.mos(f"M{line}_ip", "p", 0.42, 0.15, source, line, "VDD", "VDD", x, y, "complement, min")
-        sheet.mos(f"M{line}_in", "n", 0.42, 0.15, source, line, "VSS", "VSS", x, y + 80, "complement, min")
         x += 260
-    name = source
+    name = f"{line}_inv" if invert else line
     delayed1, delayed2 = f"{name}_d1", f"{name}_d2"
     gate_n, gate_p = f"{name}_gn", f"{name}_gp"
     if ports:
@@ -169,11 +179,16 @@ def refnet_drivers():
     for line in REFNET_LINES:
         sheet.pin("ipin", line.upper())
 
+    # Bottom plate lines lag the top plate lines by about 2.5 ns, so that at
+    # every edge the summing-node and top plate switches are off before a
+    # bottom plate switch starts to open. Opened together, the threshold
+    # spread of the switches decided which went first, and a bottom switch's
+    # charge could land on a feedback capacitor.
     gates = {}
     for row, line in enumerate(REFNET_LINES):
-        gates[line] = driver(sheet, line.upper(), 0, 200 * row, ports=True)
-    gates["b34_zero"] = driver(sheet, "B34_OUT", 1600, 0, invert=True, ports=True)
-    gates["t34"] = driver(sheet, "T23_SUM", 1600, 200, invert=True, ports=True)
+        gates[line] = driver(sheet, line.upper(), 0, 200 * row, ports=True, lag=line.startswith("b"))
+    gates["b34_zero"] = driver(sheet, "B34_OUT", 2400, 0, invert=True, ports=True, lag=True)
+    gates["t34"] = driver(sheet, "T23_SUM", 2400, 200, invert=True, ports=True)
     for pair in gates.values():
         for net in pair:
             sheet.pin("opin", net)
