@@ -87,18 +87,18 @@ C {lab_pin.sym} 240 440 0 0 {name=l30 lab=B1_ZERO_GP}
 C {lab_pin.sym} 280 470 0 0 {name=l31 lab=b1p}
 C {lab_pin.sym} 280 440 0 0 {name=l32 lab=VDD}
 T {zero short} 300 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 560 0 0 {name=Mb1opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 560 0 0 {name=Mb1opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 530 0 0 {name=l33 lab=b1p}
 C {lab_pin.sym} -20 560 0 0 {name=l34 lab=B1_OUT_GN}
 C {lab_pin.sym} 20 590 0 0 {name=l35 lab=OUTP}
 C {lab_pin.sym} 20 560 0 0 {name=l36 lab=VSS}
-T {to output} 40 550 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 40 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 560 0 0 {name=Mb1opp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 530 0 0 {name=l37 lab=OUTP}
 C {lab_pin.sym} 240 560 0 0 {name=l38 lab=B1_OUT_GP}
 C {lab_pin.sym} 280 590 0 0 {name=l39 lab=b1p}
 C {lab_pin.sym} 280 560 0 0 {name=l40 lab=VDD}
-T {to output} 300 550 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 300 550 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 680 0 0 {name=Mb2vpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 650 0 0 {name=l41 lab=b2p}
 C {lab_pin.sym} -20 680 0 0 {name=l42 lab=B2_VR_GN}
@@ -123,18 +123,18 @@ C {lab_pin.sym} 240 800 0 0 {name=l54 lab=B2_ZERO_GP}
 C {lab_pin.sym} 280 830 0 0 {name=l55 lab=b2p}
 C {lab_pin.sym} 280 800 0 0 {name=l56 lab=VDD}
 T {zero short} 300 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 920 0 0 {name=Mb2opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 920 0 0 {name=Mb2opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 890 0 0 {name=l57 lab=b2p}
 C {lab_pin.sym} -20 920 0 0 {name=l58 lab=B2_OUT_GN}
 C {lab_pin.sym} 20 950 0 0 {name=l59 lab=OUTP}
 C {lab_pin.sym} 20 920 0 0 {name=l60 lab=VSS}
-T {to output} 40 910 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 40 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 920 0 0 {name=Mb2opp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 890 0 0 {name=l61 lab=OUTP}
 C {lab_pin.sym} 240 920 0 0 {name=l62 lab=B2_OUT_GP}
 C {lab_pin.sym} 280 950 0 0 {name=l63 lab=b2p}
 C {lab_pin.sym} 280 920 0 0 {name=l64 lab=VDD}
-T {to output} 300 910 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 300 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1040 0 0 {name=Mb3zpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1010 0 0 {name=l65 lab=b3p}
 C {lab_pin.sym} -20 1040 0 0 {name=l66 lab=B34_OUT_INV_GN}
@@ -147,18 +147,18 @@ C {lab_pin.sym} 240 1040 0 0 {name=l70 lab=B34_OUT_INV_GP}
 C {lab_pin.sym} 280 1070 0 0 {name=l71 lab=b3p}
 C {lab_pin.sym} 280 1040 0 0 {name=l72 lab=VDD}
 T {zero short} 300 1030 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1160 0 0 {name=Mb3opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1160 0 0 {name=Mb3opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1130 0 0 {name=l73 lab=b3p}
 C {lab_pin.sym} -20 1160 0 0 {name=l74 lab=B34_OUT_GN}
 C {lab_pin.sym} 20 1190 0 0 {name=l75 lab=OUTP}
 C {lab_pin.sym} 20 1160 0 0 {name=l76 lab=VSS}
-T {to output} 40 1150 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 40 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1160 0 0 {name=Mb3opp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1130 0 0 {name=l77 lab=OUTP}
 C {lab_pin.sym} 240 1160 0 0 {name=l78 lab=B34_OUT_GP}
 C {lab_pin.sym} 280 1190 0 0 {name=l79 lab=b3p}
 C {lab_pin.sym} 280 1160 0 0 {name=l80 lab=VDD}
-T {to output} 300 1150 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 300 1150 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1280 0 0 {name=Mb4zpn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1250 0 0 {name=l81 lab=b4p}
 C {lab_pin.sym} -20 1280 0 0 {name=l82 lab=B34_OUT_INV_GN}
@@ -171,18 +171,18 @@ C {lab_pin.sym} 240 1280 0 0 {name=l86 lab=B34_OUT_INV_GP}
 C {lab_pin.sym} 280 1310 0 0 {name=l87 lab=b4p}
 C {lab_pin.sym} 280 1280 0 0 {name=l88 lab=VDD}
 T {zero short} 300 1270 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 0 1400 0 0 {name=Mb4opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1400 0 0 {name=Mb4opn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1370 0 0 {name=l89 lab=b4p}
 C {lab_pin.sym} -20 1400 0 0 {name=l90 lab=B34_OUT_GN}
 C {lab_pin.sym} 20 1430 0 0 {name=l91 lab=OUTP}
 C {lab_pin.sym} 20 1400 0 0 {name=l92 lab=VSS}
-T {to output} 40 1390 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 40 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 260 1400 0 0 {name=Mb4opp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1370 0 0 {name=l93 lab=OUTP}
 C {lab_pin.sym} 240 1400 0 0 {name=l94 lab=B34_OUT_GP}
 C {lab_pin.sym} 280 1430 0 0 {name=l95 lab=b4p}
 C {lab_pin.sym} 280 1400 0 0 {name=l96 lab=VDD}
-T {to output} 300 1390 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 300 1390 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 1520 0 0 {name=Mt2spn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 1490 0 0 {name=l97 lab=t2p}
 C {lab_pin.sym} -20 1520 0 0 {name=l98 lab=T23_SUM_GN}
@@ -271,18 +271,18 @@ C {lab_pin.sym} 1840 320 0 0 {name=l150 lab=B1_VR_GP}
 C {lab_pin.sym} 1880 350 0 0 {name=l151 lab=b1n}
 C {lab_pin.sym} 1880 320 0 0 {name=l152 lab=VDD}
 T {to +Vr, lvt at 0.9 V} 1900 310 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 440 0 0 {name=Mb1onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 440 0 0 {name=Mb1onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 410 0 0 {name=l153 lab=b1n}
 C {lab_pin.sym} 1580 440 0 0 {name=l154 lab=B1_OUT_GN}
 C {lab_pin.sym} 1620 470 0 0 {name=l155 lab=OUTN}
 C {lab_pin.sym} 1620 440 0 0 {name=l156 lab=VSS}
-T {to output} 1640 430 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 1640 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 440 0 0 {name=Mb1onp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 410 0 0 {name=l157 lab=OUTN}
 C {lab_pin.sym} 1840 440 0 0 {name=l158 lab=B1_OUT_GP}
 C {lab_pin.sym} 1880 470 0 0 {name=l159 lab=b1n}
 C {lab_pin.sym} 1880 440 0 0 {name=l160 lab=VDD}
-T {to output} 1900 430 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 1900 430 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 560 0 0 {name=Mb2vnn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 530 0 0 {name=l161 lab=b2n}
 C {lab_pin.sym} 1580 560 0 0 {name=l162 lab=B2_VR_GN}
@@ -295,42 +295,42 @@ C {lab_pin.sym} 1840 560 0 0 {name=l166 lab=B2_VR_GP}
 C {lab_pin.sym} 1880 590 0 0 {name=l167 lab=b2n}
 C {lab_pin.sym} 1880 560 0 0 {name=l168 lab=VDD}
 T {to +Vr, lvt at 0.9 V} 1900 550 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 680 0 0 {name=Mb2onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 680 0 0 {name=Mb2onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 650 0 0 {name=l169 lab=b2n}
 C {lab_pin.sym} 1580 680 0 0 {name=l170 lab=B2_OUT_GN}
 C {lab_pin.sym} 1620 710 0 0 {name=l171 lab=OUTN}
 C {lab_pin.sym} 1620 680 0 0 {name=l172 lab=VSS}
-T {to output} 1640 670 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 1640 670 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 680 0 0 {name=Mb2onp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 650 0 0 {name=l173 lab=OUTN}
 C {lab_pin.sym} 1840 680 0 0 {name=l174 lab=B2_OUT_GP}
 C {lab_pin.sym} 1880 710 0 0 {name=l175 lab=b2n}
 C {lab_pin.sym} 1880 680 0 0 {name=l176 lab=VDD}
-T {to output} 1900 670 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 800 0 0 {name=Mb3onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {to output, lvt NMOS for resistance spread} 1900 670 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 800 0 0 {name=Mb3onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 770 0 0 {name=l177 lab=b3n}
 C {lab_pin.sym} 1580 800 0 0 {name=l178 lab=B34_OUT_GN}
 C {lab_pin.sym} 1620 830 0 0 {name=l179 lab=OUTN}
 C {lab_pin.sym} 1620 800 0 0 {name=l180 lab=VSS}
-T {to output} 1640 790 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 1640 790 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 800 0 0 {name=Mb3onp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 770 0 0 {name=l181 lab=OUTN}
 C {lab_pin.sym} 1840 800 0 0 {name=l182 lab=B34_OUT_GP}
 C {lab_pin.sym} 1880 830 0 0 {name=l183 lab=b3n}
 C {lab_pin.sym} 1880 800 0 0 {name=l184 lab=VDD}
-T {to output} 1900 790 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 920 0 0 {name=Mb4onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {to output, lvt NMOS for resistance spread} 1900 790 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 920 0 0 {name=Mb4onn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 890 0 0 {name=l185 lab=b4n}
 C {lab_pin.sym} 1580 920 0 0 {name=l186 lab=B34_OUT_GN}
 C {lab_pin.sym} 1620 950 0 0 {name=l187 lab=OUTN}
 C {lab_pin.sym} 1620 920 0 0 {name=l188 lab=VSS}
-T {to output} 1640 910 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 1640 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1860 920 0 0 {name=Mb4onp L=0.15 W=0.84 nf=1 mult=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 nrd=0.3452 nrs=0.3452 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1880 890 0 0 {name=l189 lab=OUTN}
 C {lab_pin.sym} 1840 920 0 0 {name=l190 lab=B34_OUT_GP}
 C {lab_pin.sym} 1880 950 0 0 {name=l191 lab=b4n}
 C {lab_pin.sym} 1880 920 0 0 {name=l192 lab=VDD}
-T {to output} 1900 910 0 0 0.2 0.2 {}
+T {to output, lvt NMOS for resistance spread} 1900 910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 1040 0 0 {name=Mt2snn L=0.15 W=0.42 nf=1 mult=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 nrd=0.6905 nrs=0.6905 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1620 1010 0 0 {name=l193 lab=t2n}
 C {lab_pin.sym} 1580 1040 0 0 {name=l194 lab=T23_SUM_GN}

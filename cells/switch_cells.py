@@ -32,13 +32,14 @@ TG_SIZES = {
     "lvt": (("nlvt", 0.42, 0.15), ("plvt", 0.42, 0.35)),
     "lvt_wide": (("nlvt", 1.0, 0.15), ("plvt", 1.0, 0.35)),
     "lvt_n": (("nlvt", 0.42, 0.15), ("p", 0.42, 0.15)),
-    "top": (("nlvt", 0.42, 0.15), ("p", 0.84, 0.15)),
+    "nlvt": (("nlvt", 0.42, 0.15), ("p", 0.84, 0.15)),
 }
 
-# The refnet top plate switches take nfet_01v8_lvt. At minimum size the kit
-# gives nfet_01v8 a threshold spread of about 56 mV against 22 mV, and the
-# P to N spread of their channel charge is the zero residual of the
-# references. Their PMOS is off at 0.45 V and only balances the overlap.
+# The refnet top plate switches and the output switches take nfet_01v8_lvt.
+# At minimum size the kit gives nfet_01v8 a threshold spread of about 56 mV
+# against 22 mV. The P to N spread of the top switches' channel charge, and
+# of the output switches' resistance while the top switches open, is the
+# zero residual of the references. The PMOS is off at 0.45 V.
 
 UNIT_SIDE = 15.62   # 0.5 pF cap_mim_m3_1 unit
 CA_SIDE   = 22.2    # 1 pF
@@ -214,21 +215,21 @@ def refnet_core(gates):
             sheet.cap(f"C{k}{side.lower()}", UNIT_SIDE, t[k], b[k], x + 120 * (k - 1), y, "0.5 pF unit, kT/C and leakage")
         y += 200
         rows = [
-            ("rst",  "top", summing, out, "ref_reset", "reset, lvt NMOS for charge spread"),
+            ("rst",  "nlvt", summing, out, "ref_reset", "reset, lvt NMOS for charge spread"),
             ("b1v",  "lvt" if side == "P" else "reg", b[1], plus, "b1_vr", "to +Vr, lvt at 0.9 V"),
             ("b1z",  "reg", b[1], f"b1{other.lower()}", "b1_zero", "zero short"),
-            ("b1o",  "reg", b[1], out, "b1_out", "to output"),
+            ("b1o",  "nlvt", b[1], out, "b1_out", "to output, lvt NMOS for resistance spread"),
             ("b2v",  "lvt" if side == "P" else "reg", b[2], plus, "b2_vr", "to +Vr, lvt at 0.9 V"),
             ("b2z",  "reg", b[2], f"b2{other.lower()}", "b2_zero", "zero short"),
-            ("b2o",  "reg", b[2], out, "b2_out", "to output"),
+            ("b2o",  "nlvt", b[2], out, "b2_out", "to output, lvt NMOS for resistance spread"),
             ("b3z",  "reg", b[3], f"b3{other.lower()}", "b34_zero", "zero short"),
-            ("b3o",  "reg", b[3], out, "b34_out", "to output"),
+            ("b3o",  "nlvt", b[3], out, "b34_out", "to output, lvt NMOS for resistance spread"),
             ("b4z",  "reg", b[4], f"b4{other.lower()}", "b34_zero", "zero short"),
-            ("b4o",  "reg", b[4], out, "b34_out", "to output"),
-            ("t2s",  "top", t[2], summing, "t23_sum", "top, lvt NMOS for charge spread"),
-            ("t3s",  "top", t[3], summing, "t23_sum", "top, lvt NMOS for charge spread"),
-            ("t34",  "top", t[3], t[4], "t34", "C3 top to C4 top, lvt NMOS"),
-            ("t4s",  "top", t[4], summing, "t4_sum", "top, lvt NMOS for charge spread"),
+            ("b4o",  "nlvt", b[4], out, "b34_out", "to output, lvt NMOS for resistance spread"),
+            ("t2s",  "nlvt", t[2], summing, "t23_sum", "top, lvt NMOS for charge spread"),
+            ("t3s",  "nlvt", t[3], summing, "t23_sum", "top, lvt NMOS for charge spread"),
+            ("t34",  "nlvt", t[3], t[4], "t34", "C3 top to C4 top, lvt NMOS"),
+            ("t4s",  "nlvt", t[4], summing, "t4_sum", "top, lvt NMOS for charge spread"),
         ]
         for name, size, a, b_net, line, why in rows:
             # each zero short sits on the P side only, between the two bottoms

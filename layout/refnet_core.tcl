@@ -104,20 +104,20 @@ proc side {s plus size} {
     set sum SUM[string toupper $s]
     set out OUT[string toupper $s]
     return [list \
-        [list top t4$s $sum T4_SUM] \
-        [list top t3$s t4$s T23_SUM_INV] \
-        [list top t3$s $sum T23_SUM] \
-        [list top t2$s $sum T23_SUM] \
-        [list top $sum $out REF_RESET] \
+        [list nlvt t4$s $sum T4_SUM] \
+        [list nlvt t3$s t4$s T23_SUM_INV] \
+        [list nlvt t3$s $sum T23_SUM] \
+        [list nlvt t2$s $sum T23_SUM] \
+        [list nlvt $sum $out REF_RESET] \
         [list $size b1$s $plus B1_VR] \
-        [list reg b1$s $out B1_OUT] \
+        [list nlvt b1$s $out B1_OUT] \
         [list $size b2$s $plus B2_VR] \
-        [list reg b2$s $out B2_OUT] \
-        [list reg b3$s $out B34_OUT] \
-        [list reg b4$s $out B34_OUT]]
+        [list nlvt b2$s $out B2_OUT] \
+        [list nlvt b3$s $out B34_OUT] \
+        [list nlvt b4$s $out B34_OUT]]
 }
 
-set sizes {reg {n p} lvt {nlvt plvt} top {nlvt p}}
+set sizes {reg {n p} lvt {nlvt plvt} nlvt {nlvt p}}
 set gates [side p VREF lvt]
 foreach k {1 2 3 4} line {B1_ZERO B2_ZERO B34_OUT_INV B34_OUT_INV} {
     lappend gates [list reg b${k}p b${k}n $line]
