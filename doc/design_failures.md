@@ -570,3 +570,32 @@ tt, sample 5. In the CI run that followed, ff_hot sample 8 read -6.8 mV
 against 0.49 mV or less for every draw without bypass, and the known-answer
 tests of the search failed on the changed deck. The bench is back on the
 sparse solver without bypass.
+
+## 14 Reference network switches
+
+**Threshold spread of the top plate switches.** refnet_zero at tt left 270 uV
+in the worst of 8 draws (extracted core). In that draw the whole residual
+came from the threshold mismatch of the ten top plate NMOS switches (reset,
+t2s, t3s, t4s and t34 of each side): with it set to zero in a copy of the
+deck, and every other draw kept, the residual fell below 5 uV. The kit gives
+a minimum nfet_01v8 a threshold spread of about 56 mV, so the P and N
+switches leave channel charges that differ by tens of attoCoulombs on the
+summing node and on the floating tops of C2 to C4. The top plate switches
+now use nfet_01v8_lvt (about 22 mV).
+
+**Output switch resistance while a top plate opens.** With the top plate
+switches on nfet_01v8_lvt, the worst draw still read 309 uV, and 280 uV of it
+came from the switches of C1 and C2. At R2k+1 the gate edge kicks the top
+plates, the kick reaches the bottom plates through the unit capacitors, and
+it settles back to the output through the output switches while t2s and t3s
+are still opening. The P and N output switches differed by about 7% in
+resistance, so C2 kept a different part of the kick on each side (88 uV in
+one draw). Making the bottom plate lines lag by 2.5 ns brought the worst draw
+to 151 uV but did not remove it. The output switches b1o to b4o now use
+nfet_01v8_lvt as well, and refnet_zero at tt gives 4.5 to 39.9 uV over the 8
+draws, still above the 20 uV row (doc/attempts/reference_zero_residual.md).
+
+**Placed drivers that overlap.** With two lag inverters in front of each
+bottom plate driver, the drivers of the first column reached the column of
+the complement drivers, and xschem netlisted refnet_drivers with exit status
+10. The complement drivers moved further right.
