@@ -599,3 +599,8 @@ draws, still above the 20 uV row (doc/attempts/reference_zero_residual.md).
 bottom plate driver, the drivers of the first column reached the column of
 the complement drivers, and xschem netlisted refnet_drivers with exit status
 10. The complement drivers moved further right.
+
+**Gate nets named after the lag.** The first driver with a lag named its
+gate nets after the lagged line (B1_OUT_LAG_GN), which renamed the ports
+that refnet_core takes and would have broken LVS against the layout's
+labels. The gate nets keep the line's own name.

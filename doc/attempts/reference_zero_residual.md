@@ -111,10 +111,12 @@ Seven of the eight draws still exceed 20 uV, so the row stays unmet at
 
 ## 5 What is left
 
-The remaining residual was not taken apart. The channel charge spread of
-the low-threshold top switches is still about 11 aC per device (0.53 fF of
-gate times 22 mV), which is 20 uV on a 0.5 pF unit, and both the reset and
-t2s act once in every divide step. Minimum devices already give the least
+Sample 3 of the kept design (39.9 uV) was taken apart as before. Without
+the top plate switches' threshold mismatch it read 6.7 uV, and without that
+of the bottom plate switches 39.2 uV, so what is left is the channel charge
+spread of the low-threshold top switches. That spread is still about 11 aC
+per device (0.53 fF of gate times 22 mV), which is 22 uV on a 0.5 pF unit,
+and both the reset and t2s act once in every divide step. Minimum devices already give the least
 charge spread, because that spread grows with the square root of the gate
 area. Units of 1 pF would halve every term but double the load of the
 reference op-amp, and a slow turn-off of the reset would need the op-amp to
