@@ -601,6 +601,7 @@ the complement drivers, and xschem netlisted refnet_drivers with exit status
 10. The complement drivers moved further right.
 
 **Gate nets named after the lag.** The first driver with a lag named its
-gate nets after the lagged line (B1_OUT_LAG_GN), which renamed the ports
-that refnet_core takes and would have broken LVS against the layout's
-labels. The gate nets keep the line's own name.
+gate nets after the lagged line (B1_OUT_LAG_GN), which renamed ports of
+refnet_core in the regenerated schematic, against the layout's labels. It
+was seen in the schematic's diff before any run. The gate nets keep the
+line's own name.
