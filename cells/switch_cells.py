@@ -32,7 +32,14 @@ TG_SIZES = {
     "lvt": (("nlvt", 0.42, 0.15), ("plvt", 0.42, 0.35)),
     "lvt_wide": (("nlvt", 1.0, 0.15), ("plvt", 1.0, 0.35)),
     "lvt_n": (("nlvt", 0.42, 0.15), ("p", 0.42, 0.15)),
+    "nlvt": (("nlvt", 0.42, 0.15), ("p", 0.84, 0.15)),
 }
+
+# The refnet top plate switches and the output switches take nfet_01v8_lvt.
+# At minimum size the kit gives nfet_01v8 a threshold spread of about 56 mV
+# against 22 mV. The P to N spread of the top switches' channel charge, and
+# of the output switches' resistance while the top switches open, is the
+# zero residual of the references. The PMOS is off at 0.45 V.
 
 UNIT_SIDE = 15.62   # 0.5 pF cap_mim_m3_1 unit
 CA_SIDE   = 22.2    # 1 pF
@@ -106,18 +113,28 @@ class Schematic:
 # Building blocks
 # ------------------------------------------------------------------------------
 
-def driver(sheet, line, x, y, invert=False, ports=False):
+def driver(sheet, line, x, y, invert=False, ports=False, lag=False):
     """Break-before-make driver: the gates turn off one gate delay after the
-    line falls and turn on after the two long-channel inverters' delay.
+    line falls and turn on after the two long-channel inverters' delay. With
+    lag, two more long-channel inverters delay both edges.
     Returns the nets (gate of the NMOS, gate of the PMOS), in capitals where
     they are ports of the sheet."""
     source = line
+    if lag:
+        prefix = f"{line}_c" if invert else line
+        lag1, lagged = f"{prefix}_lag1", f"{prefix}_lag"
+        sheet.mos(f"M{prefix}_l1p", "p", 0.42, 2.0, lag1, line, "VDD", "VDD", x, y, "L=2, bottom plate lag")
+        sheet.mos(f"M{prefix}_l1n", "n", 0.42, 2.0, lag1, line, "VSS", "VSS", x, y + 80, "L=2, bottom plate lag")
+        sheet.mos(f"M{prefix}_l2p", "p", 0.42, 2.0, lagged, lag1, "VDD", "VDD", x + 260, y, "L=2, bottom plate lag")
+        sheet.mos(f"M{prefix}_l2n", "n", 0.42, 2.0, lagged, lag1, "VSS", "VSS", x + 260, y + 80, "L=2, bottom plate lag")
+        source = lagged
+        x += 520
     if invert:
+        sheet.mos(f"M{line}_ip", "p", 0.42, 0.15, f"{line}_inv", source, "VDD", "VDD", x, y, "complement, min")
+        sheet.mos(f"M{line}_in", "n", 0.42, 0.15, f"{line}_inv", source, "VSS", "VSS", x, y + 80, "complement, min")
         source = f"{line}_inv"
-        sheet.mos(f"M{line}_ip", "p", 0.42, 0.15, source, line, "VDD", "VDD", x, y, "complement, min")
-        sheet.mos(f"M{line}_in", "n", 0.42, 0.15, source, line, "VSS", "VSS", x, y + 80, "complement, min")
         x += 260
-    name = source
+    name = f"{line}_inv" if invert else line
     delayed1, delayed2 = f"{name}_d1", f"{name}_d2"
     gate_n, gate_p = f"{name}_gn", f"{name}_gp"
     if ports:
@@ -163,11 +180,16 @@ def refnet_drivers():
     for line in REFNET_LINES:
         sheet.pin("ipin", line.upper())
 
+    # Bottom plate lines lag the top plate lines by about 2.5 ns, so that at
+    # every edge the summing-node and top plate switches are off before a
+    # bottom plate switch starts to open. Opened together, the threshold
+    # spread of the switches decided which went first, and a bottom switch's
+    # charge could land on a feedback capacitor.
     gates = {}
     for row, line in enumerate(REFNET_LINES):
-        gates[line] = driver(sheet, line.upper(), 0, 200 * row, ports=True)
-    gates["b34_zero"] = driver(sheet, "B34_OUT", 1600, 0, invert=True, ports=True)
-    gates["t34"] = driver(sheet, "T23_SUM", 1600, 200, invert=True, ports=True)
+        gates[line] = driver(sheet, line.upper(), 0, 200 * row, ports=True, lag=line.startswith("b"))
+    gates["b34_zero"] = driver(sheet, "B34_OUT", 2400, 0, invert=True, ports=True, lag=True)
+    gates["t34"] = driver(sheet, "T23_SUM", 2400, 200, invert=True, ports=True)
     for pair in gates.values():
         for net in pair:
             sheet.pin("opin", net)
@@ -193,21 +215,21 @@ def refnet_core(gates):
             sheet.cap(f"C{k}{side.lower()}", UNIT_SIDE, t[k], b[k], x + 120 * (k - 1), y, "0.5 pF unit, kT/C and leakage")
         y += 200
         rows = [
-            ("rst",  "reg", summing, out, "ref_reset", "reset, min for injection"),
+            ("rst",  "nlvt", summing, out, "ref_reset", "reset, lvt NMOS for charge spread"),
             ("b1v",  "lvt" if side == "P" else "reg", b[1], plus, "b1_vr", "to +Vr, lvt at 0.9 V"),
             ("b1z",  "reg", b[1], f"b1{other.lower()}", "b1_zero", "zero short"),
-            ("b1o",  "reg", b[1], out, "b1_out", "to output"),
+            ("b1o",  "nlvt", b[1], out, "b1_out", "to output, lvt NMOS for resistance spread"),
             ("b2v",  "lvt" if side == "P" else "reg", b[2], plus, "b2_vr", "to +Vr, lvt at 0.9 V"),
             ("b2z",  "reg", b[2], f"b2{other.lower()}", "b2_zero", "zero short"),
-            ("b2o",  "reg", b[2], out, "b2_out", "to output"),
+            ("b2o",  "nlvt", b[2], out, "b2_out", "to output, lvt NMOS for resistance spread"),
             ("b3z",  "reg", b[3], f"b3{other.lower()}", "b34_zero", "zero short"),
-            ("b3o",  "reg", b[3], out, "b34_out", "to output"),
+            ("b3o",  "nlvt", b[3], out, "b34_out", "to output, lvt NMOS for resistance spread"),
             ("b4z",  "reg", b[4], f"b4{other.lower()}", "b34_zero", "zero short"),
-            ("b4o",  "reg", b[4], out, "b34_out", "to output"),
-            ("t2s",  "reg", t[2], summing, "t23_sum", "top, min for injection"),
-            ("t3s",  "reg", t[3], summing, "t23_sum", "top, min for injection"),
-            ("t34",  "reg", t[3], t[4], "t34", "C3 top to C4 top"),
-            ("t4s",  "reg", t[4], summing, "t4_sum", "top, min for injection"),
+            ("b4o",  "nlvt", b[4], out, "b34_out", "to output, lvt NMOS for resistance spread"),
+            ("t2s",  "nlvt", t[2], summing, "t23_sum", "top, lvt NMOS for charge spread"),
+            ("t3s",  "nlvt", t[3], summing, "t23_sum", "top, lvt NMOS for charge spread"),
+            ("t34",  "nlvt", t[3], t[4], "t34", "C3 top to C4 top, lvt NMOS"),
+            ("t4s",  "nlvt", t[4], summing, "t4_sum", "top, lvt NMOS for charge spread"),
         ]
         for name, size, a, b_net, line, why in rows:
             # each zero short sits on the P side only, between the two bottoms
