@@ -179,6 +179,12 @@ set left      2.0
 # then the fold and first-stage nodes
 set nearest {cst vcs fp fn xp xn}
 
+# The phase lines of the CMFB drivers swing rail to rail at every clock edge,
+# about 3 ns after the edge, while the reference's reset switch is still
+# opening. Their tracks therefore take the far side of each band, behind the
+# body track, and their columns keep clear of the others.
+set clocks {PH1 PH2 d1a d1b d1m d2a d2b d2m s1 s1b s2 s2b}
+
 set blocked {}
 set y 0.0
 set band 0
@@ -221,7 +227,12 @@ foreach row $rows {
     set y_tap [expr {$y_row + $top + 0.8}]
     set y [expr {$y_tap + 0.5}]
     set near [lmap net $nearest { expr {[lsearch $side_nets $net] >= 0 ? $net : [continue]} }]
-    foreach net [concat $near [lmap net $side_nets { expr {$net in $near ? [continue] : $net} }]] {
+    set order [concat $near [lmap net $side_nets { expr {$net in $near ? [continue] : $net} }]]
+    set phase [lmap net $order { expr {$net in $clocks ? $net : [continue]} }]
+    if {[llength $phase]} {
+        set order [concat [lmap net $order { expr {$net in $phase || $net eq $body ? [continue] : $net} }] $body $phase]
+    }
+    foreach net $order {
         set y [expr {$y + $track}]
         lappend tracks($net) [list $band s $y]
         set track_y($band,$net) $y
@@ -273,7 +284,9 @@ foreach row $rows {
 # ------------------------------------------------------------------------------
 # Each row is a band like the device rows. Each plate leaves on met3 straight
 # down to its track below the row: the bottom from the plate's lower edge,
-# the top through met4 and a via3 left of the plate, clear of the MIM keep-out.
+# the top through met4 and a via3 beside the plate, clear of the MIM keep-out.
+# The right half of a row mirrors the left, so each N unit's wires sit as its
+# P partner's do, and the phase lines' tracks lie lowest, behind VSS.
 
 set caps [concat {*}$cap_rows]
 if {[lsort $caps] ne [lsort [array names cap_of]]} { error "capacitors differ from the netlist" }
@@ -293,6 +306,11 @@ foreach names $cap_rows {
             if {$net ne $bus_net && [lsearch $cap_nets $net] < 0} { lappend cap_nets $net }
         }
     }
+    set phase [lmap net $cap_nets { expr {$net in $clocks ? $net : [continue]} }]
+    if {[llength $phase]} {
+        set rest [lmap net $cap_nets { expr {$net in $phase || $net eq "VSS" ? [continue] : $net} }]
+        set cap_nets [concat $phase [expr {"VSS" in $cap_nets ? "VSS" : ""}] $rest]
+    }
     set y_first [expr {$y + $track}]
     foreach net $cap_nets {
         set y [expr {$y + $track}]
@@ -308,18 +326,28 @@ foreach names $cap_rows {
     set x [expr {$left + 2.0}]
     set risers {}
     set edges {}
+    set index 0
     foreach name $names {
         lassign $cap_of($name) top bottom side
+        set mirrored [expr {2 * $index >= [llength $names]}]
+        incr index
         set cell [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
         lassign [extent $cell metal3] mx1 my1 mx2 my2
         lassign [extent $cell mimcapcontact] kx1 ky1 kx2 ky2
         set xc [expr {$x - $mx1}]
         set yc [expr {$y_plates - $my1}]
         place $cell $xc $yc
+
+        # The generator draws the top plate left of centre, with the bottom
+        # plate bared on the right, so a mirrored unit is a flipped cell
+        if {$mirrored} {
+            sideways
+            lassign [list [expr {-$kx2}] [expr {-$kx1}]] kx1 kx2
+        }
         set y_high [expr {max($y_high, $yc + $my2)}]
         lappend edges [expr {$xc + $mx1}] [expr {$xc + $mx2}]
 
-        set xb [expr {$xc + $mx2 - 0.5}]
+        set xb [expr {$mirrored ? $xc + $mx1 + 0.5 : $xc + $mx2 - 0.5}]
         rect metal3 [expr {$xb - 0.2}] [expr {$track_y($band,$bottom) - 0.2}] [expr {$xb + 0.2}] [expr {$yc + $my1 + 0.3}]
         square via2 $xb $track_y($band,$bottom) 0.28
         lappend users($band,s,$bottom) $xb
@@ -328,8 +356,13 @@ foreach names $cap_rows {
         if {$top eq $bus_net} {
             lappend risers [list [expr {$xc + $kx1 + 0.3}] $ym]
         } else {
-            set xt [expr {$xc + $mx1 - 1.8}]
-            rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
+            if {$mirrored} {
+                set xt [expr {$xc + $mx2 + 1.8}]
+                rect metal4 [expr {$xc + $kx2 - 0.3}] [expr {$ym - 0.3}] [expr {$xt + 0.3}] [expr {$ym + 0.3}]
+            } else {
+                set xt [expr {$xc + $mx1 - 1.8}]
+                rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
+            }
             square via3 $xt $ym 0.32
             rect metal3 [expr {$xt - 0.2}] [expr {$track_y($band,$top) - 0.2}] [expr {$xt + 0.2}] [expr {$ym + 0.2}]
             square via2 $xt $track_y($band,$top) 0.28
@@ -366,11 +399,12 @@ foreach names $cap_rows {
 # A net on more than one track gets one met3 column at the mean of its users,
 # moved to the nearest place that clears the other columns and the capacitor
 # rows, so that its tracks stay short.
-proc column_free {x y1 y2} {
-    global columns blocked
+proc column_free {net x y1 y2} {
+    global columns blocked clocks
     foreach c $columns {
-        lassign $c xc c1 c2
-        if {abs($x - $xc) < 1.0 && $y1 < $c2 + 0.5 && $y2 > $c1 - 0.5} { return 0 }
+        lassign $c xc c1 c2 other
+        set pitch [expr {($net in $clocks) != ($other in $clocks) ? 3.0 : 1.0}]
+        if {abs($x - $xc) < $pitch && $y1 < $c2 + 0.5 && $y2 > $c1 - 0.5} { return 0 }
     }
     foreach b $blocked {
         lassign $b bx1 bx2 by1 by2
@@ -395,14 +429,14 @@ foreach net [lsort [array names tracks]] {
         set want [expr {round(2.0 * [::tcl::mathop::+ {*}$all] / [llength $all]) / 2.0}]
         for {set step 0} {$step < 400} {incr step} {
             set xcol [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
-            if {[column_free $xcol $y1 $y2]} break
+            if {[column_free $net $xcol $y1 $y2]} break
         }
         if {$step == 400} { error "no place for the column of $net" }
         if {$net eq $bus_net} {
             set xcol $bus_x
             set y2 [expr {$y_bus + 0.2}]
         }
-        lappend columns [list $xcol $y1 $y2]
+        lappend columns [list $xcol $y1 $y2 $net]
         rect metal3 [expr {$xcol - 0.2}] $y1 [expr {$xcol + 0.2}] $y2
     }
     set first 1
