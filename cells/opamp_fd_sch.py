@@ -138,7 +138,7 @@ def driver(phase, number):
     return [
         (f"MD{number}AN", "n", 0.42, 4, a, phase, "VSS", "VSS", "long L for the 3 ns delay"),
         (f"MD{number}AP", "p", 0.42, 4, a, phase, "VDD", "VDD", "long L for the 3 ns delay"),
-        (f"CD{number}", "cap", 3, a, "VSS", "delay load"),
+        (f"MD{number}L", "n", 1, 2.5, "VSS", a, "VSS", "VSS", "delay load as gate capacitance, local to the driver"),
         (f"MD{number}BN", "n", 0.42, 4, b, a, "VSS", "VSS", "long L for the 3 ns delay"),
         (f"MD{number}BP", "p", 0.42, 4, b, a, "VDD", "VDD", "long L for the 3 ns delay"),
         (f"MD{number}CN", "n", 0.42, 0.15, gate_bar, phase, m, "VSS", "NAND, minimum size"),

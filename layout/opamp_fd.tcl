@@ -110,6 +110,12 @@ proc mos_cell {model w l} {
 # Matched sets run P N N P along their row, so that P and N share a centroid
 # exactly for even counts and to within a ninth of a pitch for the nine fold
 # sinks.
+#
+# The two phase drivers sit together at the centre of the switch rows, with
+# the common-mode switches between them and the P and N switches. With a
+# driver at each end, every P net lay beside PH1's lines and every N net
+# beside PH2's, which swing the other way, so each edge kicked the outputs
+# differentially.
 
 # Units of one set, in order of their number
 proc members {prefix} {
@@ -143,12 +149,12 @@ set rows [list \
     [list p VDD [concat MPB [lrange $tail_units 0 $half-1] [abba MTP MTN] [lrange $tail_units $half end] MPC MPN1 MPN2 MRP]] \
     [list p VDD [concat MRD [abba M2P M2N]]] \
     [list n VSS [concat MNB MZP [abba MLP MLN] MZN MC]] \
-    [list p VDD {MD1AP MD1BP MD1CP MD1DP MD1EP
-                 MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP
-                 MD2EP MD2DP MD2CP MD2BP MD2AP}] \
-    [list n VSS {MD1AN MD1BN MD1CN MD1DN MD1EN
-                 MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN
-                 MD2EN MD2DN MD2CN MD2BN MD2AN}] \
+    [list p VDD {MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P
+                 MD1EP MD1DP MD1CP MD1BP MD1AP MD2AP MD2BP MD2CP MD2DP MD2EP
+                 MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP}] \
+    [list n VSS {MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N
+                 MD1EN MD1DN MD1CN MD1BN MD1AN MD1L MD2L MD2AN MD2BN MD2CN MD2DN MD2EN
+                 MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN}] \
 ]
 
 # Every device of the netlist is drawn exactly once
@@ -159,7 +165,7 @@ if {$listed ne $expected} { error "rows differ from the netlist: $listed" }
 # Capacitors in two rows, each P side mirrored about the centre by the N side
 set cap_rows {
     {CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1}
-    {CD1 CCP CSP CSN CCN CD2}
+    {CCP CSP CSN CCN}
 }
 
 # ------------------------------------------------------------------------------
@@ -182,7 +188,7 @@ set nearest {cst vcs fp fn xp xn}
 # The phase lines of the CMFB drivers swing rail to rail at every clock edge,
 # about 3 ns after the edge, while the reference's reset switch is still
 # opening. Their tracks therefore take the far side of each band, behind the
-# body track, and their columns keep clear of the others.
+# body track, and their columns keep 5 um from the others.
 set clocks {PH1 PH2 d1a d1b d1m d2a d2b d2m s1 s1b s2 s2b}
 
 set blocked {}
@@ -320,9 +326,18 @@ foreach names $cap_rows {
     set y_plates [expr {$y + 3.0}]
     set y_high $y_plates
 
-    # Units that need no top plate wire beside them sit closer, except about
-    # the centre gap, which holds the column of the common top
-    set spacing [expr {[llength [lsearch -all -not -exact [lmap n $names {lindex $cap_of($n) 0}] $bus_net]] ? 3.5 : 1.5}]
+    # In a row with the common top, units sit closer where no top plate wire
+    # runs between them. The centre gap holds the common top's column.
+    set bused [expr {[lsearch [lmap n $names {lindex $cap_of($n) 0}] $bus_net] >= 0}]
+    set gaps {}
+    for {set k 0} {$k < [llength $names]} {incr k} {
+        set here [lindex $names $k]
+        set next [lindex $names [expr {$k + 1}]]
+        set wide [expr {!$bused || $next eq ""
+            || ([lindex $cap_of($here) 0] ne $bus_net && 2 * $k >= [llength $names])
+            || ([lindex $cap_of($next) 0] ne $bus_net && 2 * ($k + 1) < [llength $names])}]
+        lappend gaps [expr {$wide ? 3.5 : 1.5}]
+    }
     set x [expr {$left + 2.0}]
     set risers {}
     set edges {}
@@ -369,7 +384,7 @@ foreach names $cap_rows {
             lappend users($band,s,$top) $xt
         }
 
-        set x [expr {$xc + $mx2 + ([llength $edges] == [llength $names] ? 3.5 : $spacing)}]
+        set x [expr {$xc + $mx2 + [lindex $gaps [expr {$index - 1}]]}]
     }
 
     if {[llength $risers]} {
@@ -403,7 +418,7 @@ proc column_free {net x y1 y2} {
     global columns blocked clocks
     foreach c $columns {
         lassign $c xc c1 c2 other
-        set pitch [expr {($net in $clocks) != ($other in $clocks) ? 3.0 : 1.0}]
+        set pitch [expr {($net in $clocks) != ($other in $clocks) ? 5.0 : 1.0}]
         if {abs($x - $xc) < $pitch && $y1 < $c2 + 0.5 && $y2 > $c1 - 0.5} { return 0 }
     }
     foreach b $blocked {
@@ -415,7 +430,9 @@ proc column_free {net x y1 y2} {
 
 set columns {}
 set ports {VDD VSS INP INN OUTP OUTN IBIAS VCMA VCMB VCMC PH1 PH2}
-foreach net [lsort [array names tracks]] {
+# The common top's column is fixed in the centre gap, so it is placed first
+# and the others clear it
+foreach net [concat $bus_net [lsearch -all -inline -not -exact [lsort [array names tracks]] $bus_net]] {
     set joined [expr {[llength $tracks($net)] > 1}]
     if {$joined} {
         set ys [lmap t $tracks($net) {lindex $t 2}]
@@ -427,8 +444,16 @@ foreach net [lsort [array names tracks]] {
             lappend all {*}$users($k,$where,$net)
         }
         set want [expr {round(2.0 * [::tcl::mathop::+ {*}$all] / [llength $all]) / 2.0}]
+        # A P or N net looks for its column on its own side only, so that the
+        # two columns of a pair mirror each other about the capacitor rows
+        set sides {OUTP -1 OUTN 1 zp -1 zn 1 sap -1 san 1 sbp -1 sbn 1 scp -1 scn 1}
+        set way [expr {[dict exists $sides $net] ? [dict get $sides $net] : 0}]
         for {set step 0} {$step < 400} {incr step} {
-            set xcol [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
+            if {$way} {
+                set xcol [expr {$want + $way * $step * 0.5}]
+            } else {
+                set xcol [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
+            }
             if {[column_free $net $xcol $y1 $y2]} break
         }
         if {$step == 400} { error "no place for the column of $net" }
