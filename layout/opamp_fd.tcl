@@ -150,10 +150,10 @@ set rows [list \
     [list p VDD [concat MRD [abba M2P M2N]]] \
     [list n VSS [concat MNB MZP [abba MLP MLN] MZN MC]] \
     [list p VDD {MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P
-                 MD1EP MD1DP MD1CP MD1BP MD1AP MD2AP MD2BP MD2CP MD2DP MD2EP
+                 MD1EP MD1DP MD1CP MD1BP MD1AP MD1GP MD1FP MD2FP MD2GP MD2AP MD2BP MD2CP MD2DP MD2EP
                  MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP}] \
     [list n VSS {MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N
-                 MD1EN MD1DN MD1CN MD1BN MD1AN MD1L MD2L MD2AN MD2BN MD2CN MD2DN MD2EN
+                 MD1EN MD1DN MD1CN MD1BN MD1L MD1AN MD1GN MD1K MD1FN MD2FN MD2K MD2GN MD2AN MD2L MD2BN MD2CN MD2DN MD2EN
                  MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN}] \
 ]
 
@@ -185,11 +185,10 @@ set left      2.0
 # then the fold and first-stage nodes
 set nearest {cst vcs fp fn xp xn}
 
-# The phase lines of the CMFB drivers swing rail to rail at every clock edge,
-# about 3 ns after the edge, while the reference's reset switch is still
-# opening. Their tracks therefore take the far side of each band, behind the
-# body track, and their columns keep 5 um from the others.
-set clocks {PH1 PH2 d1a d1b d1m d2a d2b d2m s1 s1b s2 s2b}
+# The phase lines of the CMFB drivers swing rail to rail at every clock edge.
+# Their tracks therefore take the far side of each band, behind the body
+# track, and their columns keep 5 um from the others.
+set clocks {PH1 PH2 d1p d1q d1a d1b d1m d2p d2q d2a d2b d2m s1 s1b s2 s2b}
 
 set blocked {}
 set y 0.0
