@@ -132,29 +132,18 @@ SWITCHES += [
 ]
 
 
-# Each phase is first delayed as a whole, so that no CMFB switch moves until
-# every summing-node switch of the macro has opened at that clock edge. When
-# the CMFB switched at the edge itself, its kick, made differential by the
-# wiring, was stored with C1 as the reference's reset opened (refnet_zero,
-# extracted, +164 uV).
 def driver(phase, number):
-    """Break-before-make driver of one phase, behind a delay of the phase."""
-    p, q = f"d{number}p", f"d{number}q"
+    """Break-before-make driver of one phase: off at once, on 3 ns later."""
     a, b, m, gate_bar, gate_on = f"d{number}a", f"d{number}b", f"d{number}m", f"s{number}b", f"s{number}"
     return [
-        (f"MD{number}FN", "n", 0.42, 4, p, phase, "VSS", "VSS", "long L for the phase delay"),
-        (f"MD{number}FP", "p", 0.42, 4, p, phase, "VDD", "VDD", "long L for the phase delay"),
-        (f"MD{number}K", "n", 1, 2.5, "VSS", p, "VSS", "VSS", "phase delay load as gate capacitance"),
-        (f"MD{number}GN", "n", 0.42, 4, q, p, "VSS", "VSS", "long L for the phase delay"),
-        (f"MD{number}GP", "p", 0.42, 4, q, p, "VDD", "VDD", "long L for the phase delay"),
-        (f"MD{number}AN", "n", 0.42, 4, a, q, "VSS", "VSS", "long L for the on delay"),
-        (f"MD{number}AP", "p", 0.42, 4, a, q, "VDD", "VDD", "long L for the on delay"),
-        (f"MD{number}L", "n", 1, 2.5, "VSS", a, "VSS", "VSS", "on delay load as gate capacitance"),
-        (f"MD{number}BN", "n", 0.42, 4, b, a, "VSS", "VSS", "long L for the on delay"),
-        (f"MD{number}BP", "p", 0.42, 4, b, a, "VDD", "VDD", "long L for the on delay"),
-        (f"MD{number}CN", "n", 0.42, 0.15, gate_bar, q, m, "VSS", "NAND, minimum size"),
+        (f"MD{number}AN", "n", 0.42, 4, a, phase, "VSS", "VSS", "long L for the 3 ns delay"),
+        (f"MD{number}AP", "p", 0.42, 4, a, phase, "VDD", "VDD", "long L for the 3 ns delay"),
+        (f"CD{number}", "cap", 3, a, "VSS", "delay load"),
+        (f"MD{number}BN", "n", 0.42, 4, b, a, "VSS", "VSS", "long L for the 3 ns delay"),
+        (f"MD{number}BP", "p", 0.42, 4, b, a, "VDD", "VDD", "long L for the 3 ns delay"),
+        (f"MD{number}CN", "n", 0.42, 0.15, gate_bar, phase, m, "VSS", "NAND, minimum size"),
         (f"MD{number}DN", "n", 0.42, 0.15, m, b, "VSS", "VSS", "NAND, minimum size"),
-        (f"MD{number}CP", "p", 0.84, 0.15, gate_bar, q, "VDD", "VDD", "NAND, minimum size"),
+        (f"MD{number}CP", "p", 0.84, 0.15, gate_bar, phase, "VDD", "VDD", "NAND, minimum size"),
         (f"MD{number}DP", "p", 0.84, 0.15, gate_bar, b, "VDD", "VDD", "NAND, minimum size"),
         (f"MD{number}EN", "n", 0.42, 0.15, gate_on, gate_bar, "VSS", "VSS", "gate driver, minimum size"),
         (f"MD{number}EP", "p", 0.84, 0.15, gate_on, gate_bar, "VDD", "VDD", "gate driver, minimum size"),

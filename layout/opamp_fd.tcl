@@ -110,12 +110,6 @@ proc mos_cell {model w l} {
 # Matched sets run P N N P along their row, so that P and N share a centroid
 # exactly for even counts and to within a ninth of a pitch for the nine fold
 # sinks.
-#
-# The two phase drivers sit together at the centre of the switch rows, with
-# the common-mode switches between them and the P and N switches. With a
-# driver at each end, every P net lay beside PH1's lines and every N net
-# beside PH2's, which swing the other way, so each edge kicked the outputs
-# differentially.
 
 # Units of one set, in order of their number
 proc members {prefix} {
@@ -149,12 +143,12 @@ set rows [list \
     [list p VDD [concat MPB [lrange $tail_units 0 $half-1] [abba MTP MTN] [lrange $tail_units $half end] MPC MPN1 MPN2 MRP]] \
     [list p VDD [concat MRD [abba M2P M2N]]] \
     [list n VSS [concat MNB MZP [abba MLP MLN] MZN MC]] \
-    [list p VDD {MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P
-                 MD1EP MD1DP MD1CP MD1BP MD1AP MD1GP MD1FP MD2FP MD2GP MD2AP MD2BP MD2CP MD2DP MD2EP
-                 MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP}] \
-    [list n VSS {MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N
-                 MD1EN MD1DN MD1CN MD1BN MD1L MD1AN MD1GN MD1K MD1FN MD2FN MD2K MD2GN MD2AN MD2L MD2BN MD2CN MD2DN MD2EN
-                 MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN}] \
+    [list p VDD {MD1AP MD1BP MD1CP MD1DP MD1EP
+                 MRAPP MSAPP MRBPP MSBPP MRCPP MSCPP MRTP MG1P MG2P MSTP MSCNP MRCNP MSBNP MRBNP MSANP MRANP
+                 MD2EP MD2DP MD2CP MD2BP MD2AP}] \
+    [list n VSS {MD1AN MD1BN MD1CN MD1DN MD1EN
+                 MRAPN MSAPN MRBPN MSBPN MRCPN MSCPN MRTN MG1N MG2N MSTN MSCNN MRCNN MSBNN MRBNN MSANN MRANN
+                 MD2EN MD2DN MD2CN MD2BN MD2AN}] \
 ]
 
 # Every device of the netlist is drawn exactly once
@@ -165,7 +159,7 @@ if {$listed ne $expected} { error "rows differ from the netlist: $listed" }
 # Capacitors in two rows, each P side mirrored about the centre by the N side
 set cap_rows {
     {CAP1 CAP2 CAP3 CBP1 CBP2 CCP1 CCN1 CBN2 CBN1 CAN3 CAN2 CAN1}
-    {CCP CSP CSN CCN}
+    {CD1 CCP CSP CSN CCN CD2}
 }
 
 # ------------------------------------------------------------------------------
@@ -184,11 +178,6 @@ set left      2.0
 # the CMFB plates, whose few femtofarads to VSS shift the output common mode,
 # then the fold and first-stage nodes
 set nearest {cst vcs fp fn xp xn}
-
-# The phase lines of the CMFB drivers swing rail to rail at every clock edge.
-# Their tracks therefore take the far side of each band, behind the body
-# track, and their columns keep 5 um from the others.
-set clocks {PH1 PH2 d1p d1q d1a d1b d1m d2p d2q d2a d2b d2m s1 s1b s2 s2b}
 
 set blocked {}
 set y 0.0
@@ -232,12 +221,7 @@ foreach row $rows {
     set y_tap [expr {$y_row + $top + 0.8}]
     set y [expr {$y_tap + 0.5}]
     set near [lmap net $nearest { expr {[lsearch $side_nets $net] >= 0 ? $net : [continue]} }]
-    set order [concat $near [lmap net $side_nets { expr {$net in $near ? [continue] : $net} }]]
-    set phase [lmap net $order { expr {$net in $clocks ? $net : [continue]} }]
-    if {[llength $phase]} {
-        set order [concat [lmap net $order { expr {$net in $phase || $net eq $body ? [continue] : $net} }] $body $phase]
-    }
-    foreach net $order {
+    foreach net [concat $near [lmap net $side_nets { expr {$net in $near ? [continue] : $net} }]] {
         set y [expr {$y + $track}]
         lappend tracks($net) [list $band s $y]
         set track_y($band,$net) $y
@@ -289,9 +273,7 @@ foreach row $rows {
 # ------------------------------------------------------------------------------
 # Each row is a band like the device rows. Each plate leaves on met3 straight
 # down to its track below the row: the bottom from the plate's lower edge,
-# the top through met4 and a via3 beside the plate, clear of the MIM keep-out.
-# The right half of a row mirrors the left, so each N unit's wires sit as its
-# P partner's do, and the phase lines' tracks lie lowest, behind VSS.
+# the top through met4 and a via3 left of the plate, clear of the MIM keep-out.
 
 set caps [concat {*}$cap_rows]
 if {[lsort $caps] ne [lsort [array names cap_of]]} { error "capacitors differ from the netlist" }
@@ -311,11 +293,6 @@ foreach names $cap_rows {
             if {$net ne $bus_net && [lsearch $cap_nets $net] < 0} { lappend cap_nets $net }
         }
     }
-    set phase [lmap net $cap_nets { expr {$net in $clocks ? $net : [continue]} }]
-    if {[llength $phase]} {
-        set rest [lmap net $cap_nets { expr {$net in $phase || $net eq "VSS" ? [continue] : $net} }]
-        set cap_nets [concat $phase [expr {"VSS" in $cap_nets ? "VSS" : ""}] $rest]
-    }
     set y_first [expr {$y + $track}]
     foreach net $cap_nets {
         set y [expr {$y + $track}]
@@ -325,43 +302,24 @@ foreach names $cap_rows {
     set y_plates [expr {$y + 3.0}]
     set y_high $y_plates
 
-    # In a row with the common top, units sit closer where no top plate wire
-    # runs between them. The centre gap holds the common top's column.
-    set bused [expr {[lsearch [lmap n $names {lindex $cap_of($n) 0}] $bus_net] >= 0}]
-    set gaps {}
-    for {set k 0} {$k < [llength $names]} {incr k} {
-        set here [lindex $names $k]
-        set next [lindex $names [expr {$k + 1}]]
-        set wide [expr {!$bused || $next eq ""
-            || ([lindex $cap_of($here) 0] ne $bus_net && 2 * $k >= [llength $names])
-            || ([lindex $cap_of($next) 0] ne $bus_net && 2 * ($k + 1) < [llength $names])}]
-        lappend gaps [expr {$wide ? 3.5 : 1.5}]
-    }
+    # Units that need no top plate wire beside them sit closer, except about
+    # the centre gap, which holds the column of the common top
+    set spacing [expr {[llength [lsearch -all -not -exact [lmap n $names {lindex $cap_of($n) 0}] $bus_net]] ? 3.5 : 1.5}]
     set x [expr {$left + 2.0}]
     set risers {}
     set edges {}
-    set index 0
     foreach name $names {
         lassign $cap_of($name) top bottom side
-        set mirrored [expr {2 * $index >= [llength $names]}]
-        incr index
         set cell [device sky130_fd_pr__cap_mim_m3_1 w $side l $side]
         lassign [extent $cell metal3] mx1 my1 mx2 my2
         lassign [extent $cell mimcapcontact] kx1 ky1 kx2 ky2
         set xc [expr {$x - $mx1}]
         set yc [expr {$y_plates - $my1}]
         place $cell $xc $yc
-
-        # The generator draws the top plate left of centre, with the bottom
-        # plate bared on the right, so a mirrored unit is a flipped cell
-        if {$mirrored} {
-            sideways
-            lassign [list [expr {-$kx2}] [expr {-$kx1}]] kx1 kx2
-        }
         set y_high [expr {max($y_high, $yc + $my2)}]
         lappend edges [expr {$xc + $mx1}] [expr {$xc + $mx2}]
 
-        set xb [expr {$mirrored ? $xc + $mx1 + 0.5 : $xc + $mx2 - 0.5}]
+        set xb [expr {$xc + $mx2 - 0.5}]
         rect metal3 [expr {$xb - 0.2}] [expr {$track_y($band,$bottom) - 0.2}] [expr {$xb + 0.2}] [expr {$yc + $my1 + 0.3}]
         square via2 $xb $track_y($band,$bottom) 0.28
         lappend users($band,s,$bottom) $xb
@@ -370,20 +328,15 @@ foreach names $cap_rows {
         if {$top eq $bus_net} {
             lappend risers [list [expr {$xc + $kx1 + 0.3}] $ym]
         } else {
-            if {$mirrored} {
-                set xt [expr {$xc + $mx2 + 1.8}]
-                rect metal4 [expr {$xc + $kx2 - 0.3}] [expr {$ym - 0.3}] [expr {$xt + 0.3}] [expr {$ym + 0.3}]
-            } else {
-                set xt [expr {$xc + $mx1 - 1.8}]
-                rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
-            }
+            set xt [expr {$xc + $mx1 - 1.8}]
+            rect metal4 [expr {$xt - 0.3}] [expr {$ym - 0.3}] [expr {$xc + $kx1 + 0.3}] [expr {$ym + 0.3}]
             square via3 $xt $ym 0.32
             rect metal3 [expr {$xt - 0.2}] [expr {$track_y($band,$top) - 0.2}] [expr {$xt + 0.2}] [expr {$ym + 0.2}]
             square via2 $xt $track_y($band,$top) 0.28
             lappend users($band,s,$top) $xt
         }
 
-        set x [expr {$xc + $mx2 + [lindex $gaps [expr {$index - 1}]]}]
+        set x [expr {$xc + $mx2 + ([llength $edges] == [llength $names] ? 3.5 : $spacing)}]
     }
 
     if {[llength $risers]} {
@@ -413,12 +366,11 @@ foreach names $cap_rows {
 # A net on more than one track gets one met3 column at the mean of its users,
 # moved to the nearest place that clears the other columns and the capacitor
 # rows, so that its tracks stay short.
-proc column_free {net x y1 y2} {
-    global columns blocked clocks
+proc column_free {x y1 y2} {
+    global columns blocked
     foreach c $columns {
-        lassign $c xc c1 c2 other
-        set pitch [expr {($net in $clocks) != ($other in $clocks) ? 5.0 : 1.0}]
-        if {abs($x - $xc) < $pitch && $y1 < $c2 + 0.5 && $y2 > $c1 - 0.5} { return 0 }
+        lassign $c xc c1 c2
+        if {abs($x - $xc) < 1.0 && $y1 < $c2 + 0.5 && $y2 > $c1 - 0.5} { return 0 }
     }
     foreach b $blocked {
         lassign $b bx1 bx2 by1 by2
@@ -429,9 +381,7 @@ proc column_free {net x y1 y2} {
 
 set columns {}
 set ports {VDD VSS INP INN OUTP OUTN IBIAS VCMA VCMB VCMC PH1 PH2}
-# The common top's column is fixed in the centre gap, so it is placed first
-# and the others clear it
-foreach net [concat $bus_net [lsearch -all -inline -not -exact [lsort [array names tracks]] $bus_net]] {
+foreach net [lsort [array names tracks]] {
     set joined [expr {[llength $tracks($net)] > 1}]
     if {$joined} {
         set ys [lmap t $tracks($net) {lindex $t 2}]
@@ -443,24 +393,16 @@ foreach net [concat $bus_net [lsearch -all -inline -not -exact [lsort [array nam
             lappend all {*}$users($k,$where,$net)
         }
         set want [expr {round(2.0 * [::tcl::mathop::+ {*}$all] / [llength $all]) / 2.0}]
-        # A P or N net looks for its column on its own side only, so that the
-        # two columns of a pair mirror each other about the capacitor rows
-        set sides {OUTP -1 OUTN 1 zp -1 zn 1 sap -1 san 1 sbp -1 sbn 1 scp -1 scn 1}
-        set way [expr {[dict exists $sides $net] ? [dict get $sides $net] : 0}]
         for {set step 0} {$step < 400} {incr step} {
-            if {$way} {
-                set xcol [expr {$want + $way * $step * 0.5}]
-            } else {
-                set xcol [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
-            }
-            if {[column_free $net $xcol $y1 $y2]} break
+            set xcol [expr {$want + ($step % 2 ? 1 : -1) * (($step + 1) / 2) * 0.5}]
+            if {[column_free $xcol $y1 $y2]} break
         }
         if {$step == 400} { error "no place for the column of $net" }
         if {$net eq $bus_net} {
             set xcol $bus_x
             set y2 [expr {$y_bus + 0.2}]
         }
-        lappend columns [list $xcol $y1 $y2 $net]
+        lappend columns [list $xcol $y1 $y2]
         rect metal3 [expr {$xcol - 0.2}] $y1 [expr {$xcol + 0.2}] $y2
     }
     set first 1
