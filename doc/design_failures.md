@@ -570,3 +570,54 @@ tt, sample 5. In the CI run that followed, ff_hot sample 8 read -6.8 mV
 against 0.49 mV or less for every draw without bypass, and the known-answer
 tests of the search failed on the changed deck. The bench is back on the
 sparse solver without bypass.
+
+## 14 Extracted op-amp in the converter
+
+**References stored against the CMFB phase edge.** With the drawn op-amp's
+extraction, convert at tt turned input code 512 into 514. The residue steps
+followed the references, which came out 130 to 240 uV large from Vr/2 on
+(REFP - REFN 10 ns before each F2k, against -25 to -123 uV with the op-amp's
+schematic). refnet_zero at tt without mismatch showed the same error alone:
++104, +164, +136 ... +0.6 uV for the nine references (schematic +0.5 to
+-3.2 uV). The reference output took about +0.2 mV every time the reset switch
+opened (F0 and each F2k+1), with the summing nodes back at 0 uV, so C1 kept a
+charge. PH1 and PH2 are the clock and its complement, so the op-amp's CMFB
+drivers switched at the same edge, and their lines moved 3 ns after it, while
+the reset gate was still falling (3 to 5 ns). Their coupling into the
+op-amp was not the same on both sides: zn to d2a 7.86 fF against zp to d1a
+0.27 fF, sap to d1a 5.06 fF against san to d2a 0.62 fF, because driver 1 sat
+beside the P switches and driver 2, which swings the other way, beside the
+N switches, and their columns ran next to zn and sap for about 90 um. At
+F3 + 3 ns the summing nodes stood 237 uV apart and the outputs 1.5 mV. With
+every capacitor between a phase line and another net removed from the
+extraction, refnet_zero gave -0.6 to +11.5 uV, and with PH1 and PH2 delayed by an
+ideal 15 ns into the reference op-amp alone, -5.9 to +8.2 uV. The cause is the
+coincidence of the CMFB's switching with the opening of the summing-node
+switches, made differential by the wiring.
+
+**Layout symmetry alone fell short.** Mirrored N capacitors (flipped cells,
+since the generator draws the top plate left of centre), the phase lines'
+tracks behind the body track, the drivers together at the centre of the
+switch rows and gate-capacitance delay loads in place of the MIM units
+brought every phase line's coupling into a P or N net under 0.35 fF, but
+refnet_zero still gave +62 to +121 uV (tt, extracted). The CMFB's own kick,
+through the sense node and the bottom plates, is then the larger part, and
+rows centred on one axis with mirrored columns gave +131 to +261 uV.
+
+**Whole-phase delay.** Two long-L inverters and a gate load in front of each
+driver make every CMFB switch move 40 to 80 ns after the clock edge (tt), well
+after the reset and S_ug have opened. refnet_zero then gives +5 to +19 uV (tt,
+extracted, no mismatch), the schematic is unchanged (+0.6 to -3.2 uV), and
+convert at tt turns code 512 into 512. Seven conversions at the three
+corners then come within 1 LSB, with the misses of other rows listed in the
+attempts at the converter with the drawn op-amp extracted (section 4). The
+change leaves opamp_loop without a direct operating point at ss_cold. Its
+transient fallback leaves state (r)'s outputs at 0.63 V instead of 0.449 V,
+and the margin there reads 50.4 degrees, against 84.9 for the same drawing
+without the delay stage, so signoff/opamp.toml fails.
+A slow NAND pull-up instead of the delay stage gave +6 to -5 uV, but its
+switches then opened after the other phase's closed (overlap of about 5 ns),
+and it lost the direct operating point as well, as did an RC delay through an
+always-on gate. The op-amp is therefore kept as signed off, and the converter
+benches keep its schematic, until opamp_loop starts from a solution that does
+not depend on the driver's topology.
