@@ -87,7 +87,7 @@ The fifteen findings of the first review follow. All were judged serious.
    * - 12
      - A constant error e on every reference moves each transition by e·Σs, so it appears as DNL of up to 16·e, which the per-reference rows cannot see.
      - serious
-     - e of at most 20 uV per reference. The top plate and output switches use low-threshold NMOS beside a regular PMOS, and every bottom plate line lags the top plate lines by two long inverters, so the summing-node and top plate switches are off before a plate moves. e still reaches 39.9 uV in one of eight draws at tt, from the channel charge spread of the top plate switches (three attempts recorded, signoff/pending).
+     - e of at most 20 uV per reference. The top plate and output switches use low-threshold NMOS beside a regular PMOS, and every bottom plate line lags the top plate lines by two long inverters, so the summing-node and top plate switches are off before a plate moves. e still reaches 39.9 uV over eight draws at tt, seven of them above 20 uV, from the channel charge spread of the top plate switches (three attempts recorded, signoff/pending).
      - refnet_zero (row reference_zero_residual); the model test of a constant e is pending with the model.
    * - 13
      - The CI estimate omitted the stretch runs, the faults and the transistor-level logic, and the supply run alone can pass a 30-minute time-out.
