@@ -5,16 +5,18 @@ comparator_az
 
 * The test voltage vt is added in series between the integrator outputs and
 * the comparator inputs, so both offsets stay stored and vt alone moves the
-* decision. A successive approximation steps vt by 5 mV, 2.5 mV and so on after
-* each decision, against its sign. Eight decisions cover +-9.96 mV and leave
-* the flip point within 39 uV of the final vt.
+* decision. A successive approximation steps vt by 1.25 mV, 0.625 mV and so on
+* after each decision, against its sign. Six decisions cover +-2.46 mV, which
+* is more than twice the offset limit, and leave the flip point within 39 uV of
+* the final vt. A flip point outside that range prints no figure, so the draw
+* fails.
 
 .param half      = 1.041667u
 .param edge      = 2n
 .param ramp      = 2u
 .param start     = {15*half}
-.param step0     = 5m
-.param decisions = 8
+.param step0     = 1.25m
+.param decisions = 6
 .param csar      = 1n
 .param window    = {half - 150n}
 .param first     = {start + 3*half}

@@ -128,12 +128,20 @@ def search(tmp_path, **params):
     (0.37e-3, 0, 0.37),
     (-0.61e-3, 0, -0.61),
     (0, 0.25e-3, -0.25),
-    (4.1e-3, -2.0e-3, 6.1),
+    (1.6e-3, -0.5e-3, 2.1),
+    (-1.1e-3, 0.9e-3, -2.0),
 ])
 def test_search_finds_a_known_flip_point(tmp_path, vos, vos_int, offset_mv):
     found, log = search(tmp_path, vos=vos, vos_int=vos_int)
     assert found is not None, log
     assert found == pytest.approx(offset_mv, abs=0.04)
+
+
+@pytest.mark.parametrize("vos", [2.7e-3, -2.7e-3])
+def test_search_prints_nothing_beyond_its_range(tmp_path, vos):
+    found, log = search(tmp_path, vos=vos)
+    assert found is None
+    assert "outside the searched range" in log
 
 
 def test_search_prints_nothing_for_a_comparator_that_never_decides(tmp_path):
