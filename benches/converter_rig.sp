@@ -19,7 +19,7 @@
 .param vin        = {(input_code - 511.5) * lsb}
 .param vcm        = 0.9
 .param t_code     = {t_start + 22.5 * period}
-.param t_stop     = {t_start + 23 * period}
+.param t_stop     = {t_code + 20n}
 .param t_r0       = {(floor(t_start / period - 0.5) + 1.5) * period}
 
 * ------------------------------------------------------------------------------
