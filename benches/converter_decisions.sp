@@ -8,26 +8,25 @@
 * ------------------------------------------------------------------------------
 * The latch nodes hold less charge than chgtol, so ngspice sees no truncation
 * error there and can take one 11 to 25 ns step across the regeneration, after
-* which the latch may settle against the preamp. Every corner of this source
-* is a breakpoint, and the step after each one restarts at a tenth of the
-* spacing, so every firing from 400 to 752 ns after its strobe is resolved.
-* The latch fires about 488 ns after the strobe at ff_hot and 620 ns at
-* ss_cold.
+* which the latch may settle against the preamp. From 400 to 752.5 ns after
+* each strobe, a sine on a spare capacitor keeps the step control under about
+* 6.5 ns, so every firing there is resolved. The latch fires about 490 ns after
+* the strobe at ff_hot and 620 ns at ss_cold.
+
+* A sine is used rather than a grid of breakpoints every 7.5 ns, which did the
+* same with about 225 more points a strobe, because the step restarts at a
+* tenth of the spacing after every breakpoint. At 18 MHz the steps on the sine
+* alone stay under 6.4 ns.
 
 .param fire_from = 400n
-.param fire_step = 7.5n
-.param fire_mid  = {fire_from + 47 * fire_step / 2}
-.param fire_half = {47 * fire_step / 2}
+.param fire_to   = 752.5n
+.param fire_mid  = {(fire_from + fire_to) / 2}
+.param fire_half = {(fire_to - fire_from) / 2}
 
-vfire fire_grid 0 pwl(0 0
-+ {1*fire_step} 0 {2*fire_step} 0 {3*fire_step} 0 {4*fire_step} 0 {5*fire_step} 0 {6*fire_step} 0 {7*fire_step} 0 {8*fire_step} 0
-+ {9*fire_step} 0 {10*fire_step} 0 {11*fire_step} 0 {12*fire_step} 0 {13*fire_step} 0 {14*fire_step} 0 {15*fire_step} 0 {16*fire_step} 0
-+ {17*fire_step} 0 {18*fire_step} 0 {19*fire_step} 0 {20*fire_step} 0 {21*fire_step} 0 {22*fire_step} 0 {23*fire_step} 0 {24*fire_step} 0
-+ {25*fire_step} 0 {26*fire_step} 0 {27*fire_step} 0 {28*fire_step} 0 {29*fire_step} 0 {30*fire_step} 0 {31*fire_step} 0 {32*fire_step} 0
-+ {33*fire_step} 0 {34*fire_step} 0 {35*fire_step} 0 {36*fire_step} 0 {37*fire_step} 0 {38*fire_step} 0 {39*fire_step} 0 {40*fire_step} 0
-+ {41*fire_step} 0 {42*fire_step} 0 {43*fire_step} 0 {44*fire_step} 0 {45*fire_step} 0 {46*fire_step} 0 {47*fire_step} 0
-+ {2 * period} 0) r=0 td={t_r0 + 1.5 * period + fire_from}
-rfire fire_grid 0 1k
+vpace pace_window 0 pwl(0 0 {fire_from - 20n} 0 {fire_from} 1 {fire_to} 1 {fire_to + 20n} 0 {2 * period} 0)
++ r=0 td={t_r0 + 1.5 * period}
+bpace pace 0 v = v(pace_window) * sin(6.283185307 * 18e6 * time)
+cpace pace 0 1p
 
 .save v(xcore.xcomp.pp) v(xcore.xcomp.pn) v(xcore.xcomp.fireb)
 

@@ -570,3 +570,106 @@ tt, sample 5. In the CI run that followed, ff_hot sample 8 read -6.8 mV
 against 0.49 mV or less for every draw without bypass, and the known-answer
 tests of the search failed on the changed deck. The bench is back on the
 sparse solver without bypass.
+
+**Where the run time goes.** The figures below come from single runs of the
+decks that signoff sim writes, copied with the seed of the draw set, each on
+one thread while the machine ran other simulations (load average about 7 on
+8 cores). CPU times are user seconds and carry about 20% of noise from the
+load. Timepoint and iteration counts do not depend on the load.
+
+| Bench, corner, input | CPU s | Accepted points | Rejected points | Iterations | Device load |
+|---|---|---|---|---|---|
+| convert, tt, 512 | 210 | 10054 | 2160 | 45713 | 163 of 208 s |
+| convert_fast, tt, 512 | 210 | 9294 | 2155 | 44094 | 164 of 208 s |
+| comparator_az, tt, sample 1 | 53 | 12669 | 3142 | 50932 | 37 of 53 s |
+
+A conversion costs the same at 960 kHz as at 480 kHz, because the time steps
+follow the clock edges and the firings, whose number is the same, and not the
+simulated time. ngspice lowers trtol to 1 for the whole circuit when XSPICE
+devices are present (the log says so), and after every clock edge the logic's
+buffers and the switches take 75 to 100 steps of 30 ps to 1 ns, while between
+edges the steps reach the 40 ns cap. In convert at tt, code 512, the 10.25
+clocks of lead-in hold 2130 of the points (21%), the breakpoint grid of
+converter_decisions.sp adds about 225 points to each strobe period (22%), and
+the half clock after the code is read holds 97 (1%). convert_fast at ss_cold
+and ff_hot took 145 to 192 s against 172 to 208 s for convert, and no
+time-step collapse was seen around a late firing. The difference between the
+two benches in the CI log comes from the load.
+
+comparator_az makes one transient per draw. The search runs inside it and
+needs no reruns: each decision takes four half periods, after a lead-in of 15
+half periods. Every half period takes 230 to 280 points (reltol 1e-4, trtol 1,
+steps near 4 ns under the 10 ns cap). The search's final step of 39 uV is
+fine enough for the 0.9 mV limit, and its range only has to exceed the limit.
+
+A cut is kept only where every printed figure of a changed bench stays within
+its tolerance at tt, ss_cold and ff_hot: codes, decision_faults and
+undecided_decisions unchanged, first_transfer_error_lsb within 0.01 LSB,
+rail_margin_v within 2 mV, each comparator offset within 1 uV, and the
+figures read at the instant of a firing (firing times, preamp outputs,
+kick_at_firing) within 5 ns, 20 mV and 0.02 LSB.
+
+**Search of comparator_az shortened.** The search now makes six decisions
+from a first step of 1.25 mV instead of eight from 5 mV. The grid of flip
+points (odd multiples of 39 uV from the same starting vt) is unchanged, and
+the range is +-2.46 mV, so a draw beyond it prints no figure and fails. The
+run is 39 half periods instead of 47. Over eight draws at each of tt, ss_cold
+and ff_hot, every offset agreed with the eight-decision search within 0.18 uV,
+and undecided_decisions was unchanged (0 at tt and ff_hot, 1 in every ss_cold
+draw). The mean CPU time per draw fell from 49.4 s (18 draws) to 39.3 s
+(24 draws). The search tests now place their flip points within the range,
+and two new cases check that a flip point beyond it on either side prints no
+figure.
+
+**Last half clock of the converter benches dropped.** Every converter bench
+now stops 20 ns after the code is read, where it stopped half a clock later.
+Nothing is measured there, and the run up to that point is unchanged: every
+printed figure of convert at tt, code 512, and at ff_hot, code 1015, was
+equal to the last digit. The run has about 1% fewer points.
+
+**Breakpoint grid replaced by a sine.** The grid of 47 breakpoints from 400
+to 752.5 ns after each strobe cost about 225 points a strobe, because the step
+restarts at a tenth of the spacing after every breakpoint. A sine of 18 MHz
+on a spare 1 pF capacitor, switched on over the same window, holds the steps
+under about 6.5 ns through the ordinary step control instead (at most 6.3 ns
+on the sine alone in a small deck). The window, and with it the firings that
+decision_faults counts as outside, is unchanged. The table gives the accepted
+points of convert with the grid and with the sine and the earlier end.
+
+| Corner | Code 8 | Code 512 | Code 1015 |
+|---|---|---|---|
+| tt | 10104, then 9163 | 10054, then 9131 | 10094, then 9161 |
+| ss_cold | 9936, then 9009 | 9884, then 8932 | 9960, then 8990 |
+| ff_hot | 9838, then 8934 | 9804, then 8875 | 9853, then 8925 |
+
+Over these nine runs the codes and decision_faults were unchanged (0
+everywhere), first_transfer_error_lsb moved by at most 0.0005 LSB,
+rail_margin_v by at most 0.14 mV, and each op-amp extreme by at most 0.7 mV.
+The figures read at the instant of firing move most, because they fall on a
+fast edge: the firing times by at most 2.6 ns, the preamp outputs by at most
+16 mV and kick_at_firing1_lsb by at most 0.011 LSB.
+
+supply at tt (input 700) took 4659 points against 6365, with current_ua at
+26.9692 against 26.9698 uA and code_error_lsb at 0.0013 in both.
+convert_fast at the same nine points took 7925 to 8398 points against 8866 to
+9401. Its judged figures, code_error_lsb and decision_faults, were unchanged
+at all nine (the codes at tt and ss_cold still read 0, and ss_cold, code 512,
+and tt, codes 512 and 1015, still count 9 or 10 faults). Its other figures
+come from a converter that does not settle at 960 kHz and moved more than
+those of convert: first_transfer_error_lsb by up to 0.067 LSB (tt, code 1015,
+where it reads 28.8 LSB) and rail_margin_v by up to 4.8 mV (ss_cold, code
+1015, where an integrator output comes within 28 mV of ground). No row holds
+those two figures of convert_fast.
+
+**Cuts tried and not kept.** Each setting below was run on the same decks
+with and without it, and moved a figure beyond its tolerance or saved nothing.
+
+| Setting | Runs | CPU s, before and after | What moved |
+|---|---|---|---|
+| xtrtol 7 in the converter benches, giving back the default trtol | convert at tt, code 512, ss_cold, codes 512 and 1015, ff_hot, codes 8, 512 and 1015 | 172 to 210, then 78 to 101 | at ff_hot, codes 8 and 1015 read 1 LSB off with decision 7 taken against -67 mV of preamp (decision_faults 1); first transfer at ss_cold from -0.052 to -0.014 LSB (code 1015) and from 0.085 to 0.063 LSB (code 512); rail margin at ff_hot 1.9 mV lower |
+| KLU without device bypass in comparator_az, six decisions | 8 draws at each corner | 39, then 25 | five of the eight ss_cold draws moved, by -16 to +47 uV and off the search grid; tt and ff_hot within 0.7 uV |
+| comparator_az lead-in of 11 half periods instead of 15, six decisions | tt, samples 1 to 6, then stopped | 39, then 29 | tt sample 1 moved by one search step, from -0.2147 to -0.2929 mV |
+| A unity copy of the latch nodes LP and LN onto 1 nF in place of the breakpoint grid, so that the step control sees the regeneration | convert, tt, 512 and ff_hot, 1015 | 148 and 176, then 154 and 173 | every firing resolved (decision_faults 0), rail margin 1.8 mV higher at tt, and no time saved |
+
+The decision faults with xtrtol 7 came with the breakpoint grid in place, so
+the grid alone does not make up for the looser step control.
