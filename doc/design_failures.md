@@ -653,13 +653,26 @@ supply at tt (input 700) took 4659 points against 6365, with current_ua at
 26.9692 against 26.9698 uA and code_error_lsb at 0.0013 in both.
 convert_fast at the same nine points took 7925 to 8398 points against 8866 to
 9401. Its judged figures, code_error_lsb and decision_faults, were unchanged
-at all nine (the codes at tt and ss_cold still read 0, and ss_cold, code 512,
-and tt, codes 512 and 1015, still count 9 or 10 faults). Its other figures
+at all nine (every code at tt and ss_cold still reads 0, and codes 512 and
+1015 there still count 9 or 10 faults). Its other figures
 come from a converter that does not settle at 960 kHz and moved more than
 those of convert: first_transfer_error_lsb by up to 0.067 LSB (tt, code 1015,
 where it reads 28.8 LSB) and rail_margin_v by up to 4.8 mV (ss_cold, code
 1015, where an integrator output comes within 28 mV of ground). No row holds
 those two figures of convert_fast.
+
+convert_powerup (input 700) took 10401 points against 11319 at tt, 10202
+against 11155 at ss_cold and 10033 against 10952 at ff_hot, with the code,
+decision_faults, the first transfer (within 0.0002 LSB) and the rail margin
+(within 0.7 mV) kept, and kick_at_firing within 0.011 LSB.
+
+**Estimate of the CI run.** The last CI run's bench times, scaled by these
+ratios, sum to about 219 CPU-minutes: comparator_az by 0.80 (CPU per draw),
+convert by 0.91, convert_fast by 0.89, convert_powerup by 0.92 and supply by
+0.73 (accepted points), the other benches unchanged. Scaled from the CI run
+that summed 224 instead, the sum is about 199. The aim of 190 is not reached.
+What remains of each converter run is set by the clock edges at trtol 1 and
+by the lead-in, which the first paragraph of this section keeps.
 
 **Cuts tried and not kept.** Each setting below was run on the same decks
 with and without it, and moved a figure beyond its tolerance or saved nothing.
