@@ -590,7 +590,7 @@ devices are present (the log says so), and after every clock edge the logic's
 buffers and the switches take 75 to 100 steps of 30 ps to 1 ns, while between
 edges the steps reach the 40 ns cap. In convert at tt, code 512, the 10.25
 clocks of lead-in hold 2130 of the points (21%), the breakpoint grid of
-converter_decisions.sp adds about 225 points to each strobe period (22%), and
+converter_decisions.sp added about 225 points to each strobe period (22%), and
 the half clock after the code is read holds 97 (1%). convert_fast at ss_cold
 and ff_hot took 145 to 192 s against 172 to 208 s for convert, and no
 time-step collapse was seen around a late firing. The difference between the
