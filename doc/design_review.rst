@@ -162,7 +162,7 @@ design. All were judged serious.
    * - 16
      - The converter benches step over the latch's firing: at ff_hot, input code 512 converts to 519 with right residues and a preamp output of the right sign at every decision.
      - serious
-     - benches/converter_decisions.sp, included by every converting bench, places breakpoints every 7.5 ns through the window in which the latch fires after each strobe.
+     - benches/converter_decisions.sp, included by every converting bench, holds the time steps under about 6.5 ns through the window (400 to 752.5 ns after each strobe) in which the latch fires, with an 18 MHz sine on a spare capacitor.
      - Every converting bench prints decision_faults (rows convert_decisions, convert_powerup_decisions, supply_decisions, every corner where the bench runs; convert_fast_decisions as a stretch row).
    * - 17
      - The reference op-amp's common mode leaves its range at the first (d) state: at ss_cold the reset lifts it to 1.10 V, the CMFB overdrives the loads and the outputs fall near 0 V, so Vr/4 errs by -0.785 LSB.

@@ -351,9 +351,11 @@ nodes hold a few femtocoulombs, under ngspice's chgtol of 10 fC, so the
 truncation-error control does not see the regeneration (with chgtol at
 0.1 fC alone every firing is resolved, at twice the run time). The steps
 that crossed the firings were 11 to 25 ns long. benches/converter_decisions.sp,
-which every converting bench includes, now places a breakpoint every 7.5 ns
+which every converting bench includes, first placed a breakpoint every 7.5 ns
 from 400 to 752 ns after each strobe. The step after a breakpoint restarts at
-a tenth of the spacing, so each firing is resolved. The latch fires about
+a tenth of the spacing, so each firing is resolved. That grid has since given
+way to a sine on a spare capacitor over the same window, which holds the
+steps under about 6.5 ns with fewer points (section 13). The latch fires about
 488 ns after its strobe at ff_hot and 620 ns at ss_cold. Each bench prints
 decision_faults, the number of decisions whose code bit disagrees with the
 sign of PP - PN as FIREB crosses 0.9 VDD, counting also any firing outside
@@ -373,9 +375,9 @@ deck steps over a firing, its code changes with any small edit (519, then
 | 40 ns cap, with the measures | ff_hot, 512 | 528 | 1 | 8774 | 36885 | 178 |
 | chgtol 1e-16 | ff_hot, 512 | 512 | 0 | | | 287 |
 | breakpoints every 5.3 ns, 400 to 650 ns | ff_hot, 512 | 512 | 0 | | | 139 |
-| breakpoints every 7.5 ns, 400 to 752 ns (kept) | ff_hot, 512 | 512 | 0 | 11063 | 41672 | 138 to 186 |
+| breakpoints every 7.5 ns, 400 to 752 ns (kept, later replaced) | ff_hot, 512 | 512 | 0 | 11063 | 41672 | 138 to 186 |
 | 40 ns cap, with the measures | ss_cold, 700 | 700 | 0 | 9476 | 38818 | 160 |
-| breakpoints every 7.5 ns, 400 to 752 ns (kept) | ss_cold, 700 | 700 | 0 | 11875 | 44369 | 178 to 198 |
+| breakpoints every 7.5 ns, 400 to 752 ns (kept, later replaced) | ss_cold, 700 | 700 | 0 | 11875 | 44369 | 178 to 198 |
 
 **Supply bench code.** With the logic's kit cells as their own extracted
 layouts and every firing resolved, supply converts input 700 to 700 at tt
