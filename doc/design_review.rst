@@ -63,7 +63,7 @@ The fifteen findings of the first review follow. All were judged serious.
      - A PMOS-input integrator at 0.9 V has under 0.07 V of tail headroom at 1.7 V and -20 C, and a regular-threshold mirror in bias_vt has no operating point.
      - serious
      - Integrator and comparator at 0.75 V through CMFB weights 3:2:1, low-threshold gates on 0.6 to 1.2 V nodes, a pfet_01v8_lvt mirror.
-     - opamp_loop and convert at ss_cold; each block's shortest bench at five crossings, recorded in doc/crossings.md (make crossings). Row opamp_saturation_margin (opamp_op) holds every saturated device of both op-amps at vds - vdsat of 0 V or more in every state at the three corners; the report is not yet run at the crossings (signoff/pending).
+     - opamp_loop and convert at ss_cold; each block's shortest bench at five crossings, recorded in doc/crossings.md (make crossings). Row opamp_saturation_margin (opamp_op) holds every saturated device of both op-amps at vds - vdsat of 0 V or more in every state at the three corners; at the five crossings the same report gives 0.134 V or more (doc/crossings.md).
    * - 8
      - Shorted bottom-plate pairs that float through tracking drift, and shift the reference summing nodes at the first move.
      - serious
@@ -73,7 +73,7 @@ The fifteen findings of the first review follow. All were judged serious.
      - I = Vgs/R falls to about 0.85 of typical at the slow crossing, so a 100 ns time constant planned at tt becomes 140 ns.
      - serious
      - The op-amps are sized for 100 ns at that crossing, at 9.5 uA each.
-     - opamp_loop prints unity-gain frequency and phase margin; at the five crossings of doc/crossings.md the margin is 60.2 degrees or more; convert at ss_cold.
+     - opamp_loop prints unity-gain frequency and phase margin; at the five crossings of doc/crossings.md the unity-gain frequency is 1.36 MHz or more and the margin 60.2 degrees or more; convert at ss_cold.
    * - 10
      - Half periods of 0.52 us at 960 kHz cannot hold ten time constants at the planned current.
      - serious
