@@ -48,15 +48,15 @@ after every run.
 | convert_tt | -1 to 1 LSB | 0 | tt | schematic | met |
 | convert | -1 to 1 LSB | 0 to 1.137e-13 | tt, ss_cold, ff_hot | schematic | met |
 | model_agreement | -1 to 1 LSB | not measured | | | open |
-| convert_fast (stretch) | -1 to 1 LSB | -1015 to 6 | tt, ss_cold, ff_hot | schematic | unmet |
-| supply_current | at most 30 uA | 26.97 | tt | schematic | met |
-| reference_half | -0.25 to 0.25 LSB | -0.05653 to 0.05487 | tt, ss_cold, ff_hot | schematic | met |
-| reference_quarter | -0.25 to 0.25 LSB | -0.2815 to 0.03329 | tt, ss_cold, ff_hot | schematic | unmet |
-| reference_eighth | -0.25 to 0.25 LSB | -0.2079 to 0.006249 | tt, ss_cold, ff_hot | schematic | met |
+| convert_fast (stretch) | -1 to 1 LSB | -1015 to 5 | tt, ss_cold, ff_hot | schematic | unmet |
+| supply_current | at most 30 uA | 27.04 | tt | schematic | met |
+| reference_half | -0.25 to 0.25 LSB | -0.01549 to 0.006363 | tt, ss_cold, ff_hot | schematic | met |
+| reference_quarter | -0.25 to 0.25 LSB | -0.03515 to 0.0002409 | tt, ss_cold, ff_hot | schematic | met |
+| reference_eighth | -0.25 to 0.25 LSB | -0.0594 to -0.01668 | tt, ss_cold, ff_hot | schematic | met |
 | opamp_gain | at least 72 dB | 93.96 to 96.32 | tt, ss_cold, ff_hot | schematic | met |
 | opamp_phase_margin | at least 55 deg | 61.95 to 115.4 | tt, ss_cold, ff_hot | schematic | met |
 | opamp_cm_phase_margin | at least 55 deg | 73.94 to 134.5 | tt, ss_cold, ff_hot | schematic | met |
-| comparator_offset | -0.9 to 0.9 mV | -0.3709 to 0.4883 | tt, ss_cold, ff_hot | schematic | met |
+| comparator_offset | -0.9 to 0.9 mV | -0.371 to 0.4883 | tt, ss_cold, ff_hot | schematic | met |
 | bias_startup_time | at most 100 us | 13 to 18.8 | tt, ss_cold, ff_hot | schematic | met |
 | bias_startup_level | 0.9 to 1.1 | 1 | tt, ss_cold, ff_hot | schematic | met |
 | model_dnl | at most 0.5 LSB | not measured | | | open |
@@ -68,9 +68,9 @@ after every run.
 | flow_route | at most 0 | 0 | tt | configured | met |
 | flow_setup_slack | at least 0 ns | 206.1 | tt | configured | met |
 | flow_hold_slack | at least 0 ns | 0.205 | tt | configured | met |
-| opamp_rail_margin | at least 0.15 V | 0.1207 to 0.2004 | tt, ss_cold, ff_hot | schematic | unmet |
+| opamp_rail_margin | at least 0.15 V | 0.1212 to 0.1993 | tt, ss_cold, ff_hot | schematic | unmet |
 | convert_codes | -1 to 1 LSB | -1.137e-13 to 0 | tt | schematic | met |
-| reference_zero_residual | at most 20 uV | 19.75 to 270.2 | tt | schematic | unmet |
+| reference_zero_residual | at most 20 uV | 4.471 to 39.86 | tt | schematic | unmet |
 | opamp_powerup_cm | -10 to 10 mV | -3.435 to 1.467 | tt, ss_cold, ff_hot | schematic | met |
 | opamp_powerup_diff | -10 to 10 mV | -0.0004535 to 1.484e-05 | tt, ss_cold, ff_hot | schematic | met |
 | opamp_powerup_forced | at least 1.65 V | 1.7 to 1.9 | tt, ss_cold, ff_hot | schematic | met |
@@ -80,9 +80,10 @@ after every run.
 | convert_powerup_decisions | at most 0 | 0 | tt, ss_cold, ff_hot | schematic | met |
 | convert_fast_decisions (stretch) | at most 0 | 0 to 10 | tt, ss_cold, ff_hot | schematic | unmet |
 | supply_decisions | at most 0 | 0 | tt | schematic | met |
-| supply_code | -1 to 1 LSB | 0.001303 | tt | schematic | met |
-| first_transfer | -0.25 to 0.25 LSB | -0.1626 to 0.08559 | tt, ss_cold, ff_hot | schematic | met |
-| reference_cm_excursion | at most 230 mV | 48.39 to 121 | tt, ss_cold, ff_hot | schematic | met |
+| supply_code | -1 to 1 LSB | 0.001295 | tt | schematic | met |
+| first_transfer | -0.25 to 0.25 LSB | -0.1675 to 0.07871 | tt, ss_cold, ff_hot | schematic | met |
+| reference_cm_excursion | at most 230 mV | 38.92 to 118.1 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_saturation_margin | at least 0 V | 0.1342 to 0.2264 | tt, ss_cold, ff_hot | schematic | met |
 
 The drawn cores are judged on their own in signoff/refnet.toml and
 signoff/opamp.toml (DRC, LVS, extraction and one row each).
@@ -129,10 +130,10 @@ doc/crossings.md).
 `.ci/run` installs what the project imports, builds everything from source,
 runs `signoff run` on each configuration in signoff/, prints the wall time of
 each bench and the open items, and runs the tests. Its last run on this
-8-core machine, on a clean clone with an empty HOME, exited 0 after 35.5
+8-core machine, on a clean clone with an empty HOME, exited 0 after 33
 minutes: signoff/opamp.toml and signoff/refnet.toml gave SIGNOFF PASS,
-signoff/sporit.toml gave SIGNOFF OPEN with every failing item on
-signoff/pending, and the 75 tests passed. Its benches took 243 CPU-minutes
-over 190 runs (convert 75, convert_fast 60, comparator_az 55, refnet 20),
-above the 220 planned, which signoff/pending lists. One run of the crossings
-and one idle run were niced alongside it.
+signoff/sporit.toml gave SIGNOFF OPEN in 30.6 minutes with every failing item
+on signoff/pending, and the 81 tests passed. Its benches took 221 CPU-minutes
+over 193 runs (convert 67, convert_fast 57, comparator_az 43, refnet 22),
+one above the 220 planned, which signoff/pending lists. Nothing else ran
+alongside it.

@@ -58,19 +58,20 @@ ff_hot).
 | Code error, codes 255, 256, 767, 768 | tt | 0 LSB | ±1 LSB | convert |
 | Code error after a 20 us supply ramp | input code 700, every corner | 0 LSB | ±1 LSB | convert_powerup |
 | Decisions against the preamp's sign | every converting bench | 0 | 0 | convert, convert_powerup, supply |
-| First transfer against Vr/2 | eight inputs, every corner | -0.163 to +0.086 LSB | ±0.25 LSB | convert |
-| Op-amp outputs from a rail | eight inputs, every corner | 0.121 to 0.200 V (unmet) | at least 0.15 V | convert |
-| Supply current | tt, 20 kS/s, logic as extracted kit cells | 26.97 uA | 30 uA | supply |
-| Vr/2 error | 8 mismatch draws, every corner | -0.057 to +0.055 LSB | ±0.25 LSB | refnet |
-| Vr/4 error | 8 mismatch draws, every corner | -0.281 to +0.033 LSB (one draw at ss_cold unmet) | ±0.25 LSB | refnet |
-| Vr/8 error | 8 mismatch draws, every corner | -0.208 to +0.006 LSB | ±0.25 LSB | refnet |
-| Reference common-mode excursion | 8 draws, every corner | 48 to 121 mV | at most 230 mV | refnet |
-| Residual with C1 and C2 sampling zero | 8 draws, tt | 19.8 to 270.2 uV (unmet) | at most 20 uV | refnet_zero |
+| First transfer against Vr/2 | eight inputs, every corner | -0.168 to +0.079 LSB | ±0.25 LSB | convert |
+| Op-amp outputs from a rail | eight inputs, every corner | 0.121 to 0.199 V (unmet) | at least 0.15 V | convert |
+| Supply current | tt, 20 kS/s, logic as extracted kit cells | 27.04 uA | 30 uA | supply |
+| Vr/2 error | 8 mismatch draws, every corner | -0.015 to +0.006 LSB | ±0.25 LSB | refnet |
+| Vr/4 error | 8 mismatch draws, every corner | -0.035 to +0.000 LSB | ±0.25 LSB | refnet |
+| Vr/8 error | 8 mismatch draws, every corner | -0.059 to -0.017 LSB | ±0.25 LSB | refnet |
+| Reference common-mode excursion | 8 draws, every corner | 39 to 118 mV | at most 230 mV | refnet |
+| Residual with C1 and C2 sampling zero | 8 draws, tt | 4.5 to 39.9 uV (unmet) | at most 20 uV | refnet_zero |
 | Op-amp DC gain, extracted | every state, every corner | 93.96 to 96.32 dB | at least 72 dB | opamp_loop, op-amp extracted |
 | Op-amp phase margin, extracted | every state, every corner | 57.5 degrees worst (ss_cold, precharge), 61.3 (tt), 61.7 (ff_hot) | at least 55 | opamp_loop, op-amp extracted |
 | Op-amp common-mode phase margin, extracted | every state, every corner | 66.9 degrees worst | at least 55 | opamp_loop, op-amp extracted |
 | Op-amp phase margin, schematic | every state, every corner | 61.95 degrees worst | at least 55 | opamp_loop |
 | Op-amp supply current | each, IBIAS input left out | 10.62 to 10.74 uA | | opamp_loop |
+| Op-amp saturation margin, least device | every state, every corner | 0.134 to 0.226 V | at least 0 V | opamp_op |
 | Comparator offset after auto-zero | 30 mismatch draws, every corner | -0.371 to +0.488 mV | ±0.9 mV | comparator_az |
 | Bias start-up | 20 us supply ramp, every corner | 13.0 to 18.8 us | 100 us | bias_startup |
 | Bias final current ratio | every corner | 1.000 | 0.9 to 1.1 | bias_startup |
