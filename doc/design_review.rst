@@ -48,7 +48,7 @@ The fifteen findings of the first review follow. All were judged serious.
      - The integrator's own offset is outside an auto-zero with shorted comparator inputs.
      - serious
      - The comparator is auto-zeroed on the integrator outputs while the integrator is at unity gain.
-     - comparator_az drives the comparator from the integrator op-amp in its tracking state (row comparator_offset); make convert-mismatch runs convert at code 512 over eight draws at tt: every draw converts to 512 with no decision fault (refnet core extracted, op-amp schematic).
+     - comparator_az drives the comparator from the integrator op-amp in its tracking state (row comparator_offset); make convert-mismatch runs convert at code 512 over eight draws at tt: with the low-threshold reference switches every draw converts to 512 with no decision fault, and the first transfer lies within -0.206 to +0.011 LSB (refnet core extracted, op-amp schematic).
    * - 5
      - EOC rising on the edge that loads CODE lets a receiver latch the old code, and equal codes in a row give no EOC.
      - serious
