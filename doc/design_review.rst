@@ -68,7 +68,7 @@ The fifteen findings of the first review follow. All were judged serious.
      - Shorted bottom-plate pairs that float through tracking drift, and shift the reference summing nodes at the first move.
      - serious
      - Every bottom plate is driven while tracking, C2 to C4 go to zero at R0 with the reset closed, and C3 and C4 are the feedback from F0.
-     - convert_powerup converts after a 20 us supply ramp at every corner (row convert_powerup); make idle converts input 700 to 700 after 1 ms of tracking at ff_hot (convert_idle, refnet core extracted, op-amp schematic).
+     - convert_powerup converts after a 20 us supply ramp at every corner (row convert_powerup); make idle converts input 700 to 700 after 1 ms of tracking at ff_hot, also with the low-threshold reference switches (convert_idle, refnet core extracted, op-amp schematic).
    * - 9
      - I = Vgs/R falls to about 0.85 of typical at the slow crossing, so a 100 ns time constant planned at tt becomes 140 ns.
      - serious
