@@ -113,6 +113,12 @@ class Schematic:
 # Building blocks
 # ------------------------------------------------------------------------------
 
+def inverter(sheet, prefix, a, out, length, x, y, why):
+    """PMOS above NMOS, both 0.42 um wide."""
+    sheet.mos(f"M{prefix}p", "p", 0.42, length, out, a, "VDD", "VDD", x, y, why)
+    sheet.mos(f"M{prefix}n", "n", 0.42, length, out, a, "VSS", "VSS", x, y + 80, why)
+
+
 def driver(sheet, line, x, y, invert=False, ports=False, lag=False):
     """Break-before-make driver: the gates turn off one gate delay after the
     line falls and turn on after the two long-channel inverters' delay. With
@@ -123,15 +129,12 @@ def driver(sheet, line, x, y, invert=False, ports=False, lag=False):
     if lag:
         prefix = f"{line}_c" if invert else line
         lag1, lagged = f"{prefix}_lag1", f"{prefix}_lag"
-        sheet.mos(f"M{prefix}_l1p", "p", 0.42, 2.0, lag1, line, "VDD", "VDD", x, y, "L=2, bottom plate lag")
-        sheet.mos(f"M{prefix}_l1n", "n", 0.42, 2.0, lag1, line, "VSS", "VSS", x, y + 80, "L=2, bottom plate lag")
-        sheet.mos(f"M{prefix}_l2p", "p", 0.42, 2.0, lagged, lag1, "VDD", "VDD", x + 260, y, "L=2, bottom plate lag")
-        sheet.mos(f"M{prefix}_l2n", "n", 0.42, 2.0, lagged, lag1, "VSS", "VSS", x + 260, y + 80, "L=2, bottom plate lag")
+        inverter(sheet, f"{prefix}_l1", line, lag1, 2.0, x, y, "L=2, bottom plate lag")
+        inverter(sheet, f"{prefix}_l2", lag1, lagged, 2.0, x + 260, y, "L=2, bottom plate lag")
         source = lagged
         x += 520
     if invert:
-        sheet.mos(f"M{line}_ip", "p", 0.42, 0.15, f"{line}_inv", source, "VDD", "VDD", x, y, "complement, min")
-        sheet.mos(f"M{line}_in", "n", 0.42, 0.15, f"{line}_inv", source, "VSS", "VSS", x, y + 80, "complement, min")
+        inverter(sheet, f"{line}_i", source, f"{line}_inv", 0.15, x, y, "complement, min")
         source = f"{line}_inv"
         x += 260
     name = f"{line}_inv" if invert else line
@@ -140,10 +143,8 @@ def driver(sheet, line, x, y, invert=False, ports=False, lag=False):
     if ports:
         gate_n, gate_p = gate_n.upper(), gate_p.upper()
     middle = f"{name}_nand"
-    sheet.mos(f"M{name}_d1p", "p", 0.42, 2.0, delayed1, source, "VDD", "VDD", x, y, "L=2 for on delay")
-    sheet.mos(f"M{name}_d1n", "n", 0.42, 2.0, delayed1, source, "VSS", "VSS", x, y + 80, "L=2 for on delay")
-    sheet.mos(f"M{name}_d2p", "p", 0.42, 2.0, delayed2, delayed1, "VDD", "VDD", x + 260, y, "L=2 for on delay")
-    sheet.mos(f"M{name}_d2n", "n", 0.42, 2.0, delayed2, delayed1, "VSS", "VSS", x + 260, y + 80, "L=2 for on delay")
+    inverter(sheet, f"{name}_d1", source, delayed1, 2.0, x, y, "L=2 for on delay")
+    inverter(sheet, f"{name}_d2", delayed1, delayed2, 2.0, x + 260, y, "L=2 for on delay")
     sheet.mos(f"M{name}_ap", "p", 0.42, 0.15, gate_p, source, "VDD", "VDD", x + 520, y, "nand, fast off")
     sheet.mos(f"M{name}_bp", "p", 0.42, 0.15, gate_p, delayed2, "VDD", "VDD", x + 780, y, "nand, fast off")
     sheet.mos(f"M{name}_an", "n", 0.42, 0.15, gate_p, source, middle, "VSS", x + 520, y + 80, "nand, fast off")
