@@ -130,10 +130,11 @@ doc/crossings.md).
 `.ci/run` installs what the project imports, builds everything from source,
 runs `signoff run` on each configuration in signoff/, prints the wall time of
 each bench and the open items, and runs the tests. Its last run on this
-8-core machine, on a clean clone with an empty HOME, exited 0 after 33
+8-core machine, on a clean clone with an empty HOME, exited 0 after 26
 minutes: signoff/opamp.toml and signoff/refnet.toml gave SIGNOFF PASS,
-signoff/sporit.toml gave SIGNOFF OPEN in 30.6 minutes with every failing item
-on signoff/pending, and the 81 tests passed. Its benches took 221 CPU-minutes
-over 193 runs (convert 67, convert_fast 57, comparator_az 43, refnet 22),
-one above the 220 planned, which signoff/pending lists. Nothing else ran
-alongside it.
+signoff/sporit.toml gave SIGNOFF OPEN in 24.1 minutes with every failing item
+on signoff/pending, and the 81 tests passed. Its benches took 173 CPU-minutes
+over 193 runs (convert 56, convert_fast 41, comparator_az 35, refnet 16),
+within the 220 planned. The run before, of the same benches, took 221
+CPU-minutes and 30.6 minutes, so the sum varies by about a quarter from run
+to run. Nothing else ran alongside either.
