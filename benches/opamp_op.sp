@@ -3,9 +3,11 @@ opamp_op
 * opamp_op.sp : saturation margins of both op-amps in every state
 * ------------------------------------------------------------------------------
 
-* opamp_loop.sp also runs on the extracted op-amp, whose devices are
-* renumbered, so the device report is a bench of its own on the schematic.
+* The drawn op-amp's loop runs extracted (opamp_loop_corner_bias.sp), whose
+* devices are renumbered, so the device report is a bench of its own on the
+* schematic.
 
+.include opamp_bias_feeds.sp
 .include opamp_states.sp
 
 * ------------------------------------------------------------------------------

@@ -1,9 +1,10 @@
 * ------------------------------------------------------------------------------
 * opamp_states.sp : both op-amps in every feedback state with loads
 * ------------------------------------------------------------------------------
-* Included by opamp_loop.sp and opamp_op.sp.
+* Included by opamp_loop.sp, opamp_loop_corner_bias.sp and opamp_op.sp. The
+* including deck defines reference_feed and integrator_feed, which bias each
+* op-amp from vbias through a sense source named vsense.
 
-.param ibias = 0.5u
 .param rdc   = 1e14
 .param rcm   = 1e7
 
@@ -12,6 +13,7 @@
 * ------------------------------------------------------------------------------
 
 vdd   vdd  0  {vdd}
+vbias vbias 0 {vdd}
 vref  vref 0  0.9
 vvg   vvg  0  0.75
 vro   vro  0  0.45
@@ -70,7 +72,7 @@ rcm   cm    vcs   {rcm}
 * C2 to C4 across
 * ------------------------------------------------------------------------------
 
-iba   vdd   ib_a  {ibias}
+xiba  ib_a vbias reference_feed
 xa    vdd 0 sp_a sn_a op_a on_a ib_a vref 0 0 ph1 ph2 opamp_fd
 xpa   op_a on_a wp_a wn_a xa.vcs xa.vctrl ib_a probes target=0.45
 xsap  sn_a wp_a vdd closed_gate
@@ -91,7 +93,7 @@ xa4n  sp_a wn_a unit
 * all four units load the summing node through the reset switch
 * ------------------------------------------------------------------------------
 
-ibr   vdd   ib_r  {ibias}
+xibr  ib_r vbias reference_feed
 xr    vdd 0 sp_r sn_r op_r on_r ib_r vref 0 0 ph1 ph2 opamp_fd
 xpr   op_r on_r wp_r wn_r xr.vcs xr.vctrl ib_r probes target=0.45
 xsrp  sn_r wp_r vdd closed_gate
@@ -118,7 +120,7 @@ rz4r  b4p_r vro   {rdc}
 * reference level. (a) after F0 has the same loop.
 * ------------------------------------------------------------------------------
 
-ibb   vdd   ib_b  {ibias}
+xibb  ib_b vbias reference_feed
 xb    vdd 0 sp_b sn_b op_b on_b ib_b vref 0 0 ph1 ph2 opamp_fd
 xpb   op_b on_b wp_b wn_b xb.vcs xb.vctrl ib_b probes target=0.45
 rbp   wp_b  sn_b  {rdc}
@@ -145,7 +147,7 @@ xo4nb b4n_b wn_b vdd closed_gate
 * output through the crossbar
 * ------------------------------------------------------------------------------
 
-ibc   vdd   ib_c  {ibias}
+xibc  ib_c vbias reference_feed
 xc    vdd 0 sp_c sn_c op_c on_c ib_c vref 0 0 ph1 ph2 opamp_fd
 xpc   op_c on_c wp_c wn_c xc.vcs xc.vctrl ib_c probes target=0.45
 rcp   wp_c  sn_c  {rdc}
@@ -172,7 +174,7 @@ xdanc ban_c wn_c vdd closed_gate_lvt
 * the summing node
 * ------------------------------------------------------------------------------
 
-ibd   vdd   ib_d  {ibias}
+xibd  ib_d vbias reference_feed
 xd    vdd 0 sp_d sn_d op_d on_d ib_d vref 0 0 ph1 ph2 opamp_fd
 xpd   op_d on_d wp_d wn_d xd.vcs xd.vctrl ib_d probes target=0.45
 xsdp  sn_d wp_d vdd closed_gate
@@ -186,7 +188,7 @@ rz1d  b1p_d vro   {rdc}
 * Reference op-amp, (d) after F2k+1: C1 alone as feedback, nearly unity gain
 * ------------------------------------------------------------------------------
 
-ibf   vdd   ib_f  {ibias}
+xibf  ib_f vbias reference_feed
 xf    vdd 0 sp_f sn_f op_f on_f ib_f vref 0 0 ph1 ph2 opamp_fd
 xpf   op_f on_f wp_f wn_f xf.vcs xf.vctrl ib_f probes target=0.45
 rfp   wp_f  sn_f  {rdc}
@@ -201,7 +203,7 @@ xo1nf b1n_f wn_f vdd closed_gate
 * reference output, comparator on the outputs
 * ------------------------------------------------------------------------------
 
-ibp   vdd   ib_p  {ibias}
+xibp  ib_p vbias integrator_feed
 xp    vdd 0 sp_p sn_p op_p on_p ib_p vref vref 0 ph1 ph2 opamp_fd
 xpp   op_p on_p wp_p wn_p xp.vcs xp.vctrl ib_p probes target=0.75
 xspp  sn_p wp_p vdd closed_gate_lvt
@@ -220,7 +222,7 @@ xkpn  wn_p 0 comparator_load
 * node through S_cf, Ca at zero, comparator on the outputs
 * ------------------------------------------------------------------------------
 
-ibi   vdd   ib_i  {ibias}
+xibi  ib_i vbias integrator_feed
 xi    vdd 0 sp_i sn_i op_i on_i ib_i vref vref 0 ph1 ph2 opamp_fd
 xpi   op_i on_i wp_i wn_i xi.vcs xi.vctrl ib_i probes target=0.75
 rip   wp_i  sn_i  {rdc}

@@ -16,7 +16,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 def crossing_block():
     """The bench's own lines from its unity crossing to the folded margins."""
-    text = (ROOT / "benches" / "opamp_loop.sp").read_text()
+    text = (ROOT / "benches" / "opamp_loop_analyses.sp").read_text()
     start = text.index("  * unity crossing")
     end = text.index("  let dc_gain_db")
     return text[start:end]
