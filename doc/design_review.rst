@@ -233,3 +233,25 @@ worked the cases by hand and ran nothing. The table gives what was found.
      - medium
      - The integrator states of opamp_loop carry Cx, so the phase margin row sees it; settling is held by the convert rows.
      - Rows opamp_phase_margin and convert at every corner.
+
+6 Drawn op-amp at the crossings
+-------------------------------
+
+The drawn op-amp was later run at the crossings with the bias that bias_vt
+gives there. The table gives the finding.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H
+     - ss, -20 C, 1.7 V, passives low: bias_vt gives 0.689 uA, and the extracted precharge state reads 52.6 degrees.
+     - low
+     - None landed: the best attempt (55.1 degrees) moves ff_hot decisions in the converter benches.
+     - Row opamp_phase_margin of signoff/opamp.toml at ss_cold_passive_low.
+

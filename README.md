@@ -24,11 +24,12 @@ and a comparator with an auxiliary offset-storage pair reads its sign.
 The reference network's core (refnet_core: the unit capacitors and their
 switches) and the op-amp with its CMFB (opamp_fd) are drawn in Magic Tcl.
 Every bench of signoff/sporit.toml simulates refnet_core from its
-capacitance-only extraction. The op-amp is signed off extracted in
-signoff/opamp.toml, but the converter benches keep its schematic, because
-with its extraction every conversion came out 1 to 3 LSB high, a cause not
-yet found and listed in signoff/pending. The other blocks are simulated from
-their schematics.
+capacitance-only extraction. The op-amp is judged extracted in
+signoff/opamp.toml, where its phase margin misses the row at ss, -20 C,
+1.7 V with resistors and capacitors low, and the converter benches keep its
+schematic, because with its extraction conversions came out 1 to 3 LSB high.
+Both are listed in signoff/pending with their causes. The other blocks are
+simulated from their schematics.
 
 ## 1 Results
 
@@ -91,7 +92,7 @@ signoff/opamp.toml (DRC, LVS, extraction and one row each).
 | Configuration | Block | DRC | LVS | Row on the block alone | Figure |
 |---|---|---|---|---|---|
 | signoff/refnet.toml | refnet_core, 30754 um2 | clean | match (60 devices, 31 ports) | refnet_unit_spread, at most 0.02 % | 0.0020 to 0.0036 % (tt, ss_cold, ff_hot) |
-| signoff/opamp.toml | opamp_fd with its CMFB, 24740 um2 | clean | match | opamp_phase_margin, at least 55 degrees | 57.5 degrees worst, at ss_cold in the precharge state |
+| signoff/opamp.toml | opamp_fd with its CMFB, 24740 um2 | clean | match | opamp_phase_margin, at least 55 degrees | 52.6 degrees at ss_cold_passive_low in the precharge state (unmet); 57.8 at ss_cold, 61.3 at tt, 61.6 at ff_hot |
 
 The layout fault (a copied switch line left unedited in layout/refnet_core.tcl,
 tests/faults/refnet_output_switch.patch) fails refnet.toml's LVS, as it must.

@@ -21,9 +21,9 @@ The reference network's core (the unit capacitors with their switches) and
 the op-amp with its CMFB are drawn in Magic and pass DRC and LVS. Each figure
 below names its view: "extracted" where the bench holds the drawn refnet
 core, "schematic" elsewhere. The converter benches keep the op-amp's
-schematic, because with its extraction every conversion came out 1 to 3 LSB
-high, a cause not yet found. The op-amp's own rows are judged on its
-extraction in signoff/opamp.toml.
+schematic, because with its extraction conversions came out 1 to 3 LSB high,
+for the cause that signoff/pending gives. The op-amp's own rows are judged on
+its extraction in signoff/opamp.toml.
 
 ## 2 Ports
 
@@ -45,10 +45,11 @@ The macro has the following ports.
 The table below gives each figure with the run that made it, from the last
 whole `signoff run` of signoff/sporit.toml (CI, on a clean clone) unless it
 names another. In those benches the refnet core is its extraction and the
-other blocks are their schematics. The op-amp's extracted figures come from
-opamp_loop with the drawn op-amp's extraction (signoff/opamp.toml, and
-`signoff sim` of sporit.toml with the op-amp's layout key, tt, ss_cold and
-ff_hot).
+other blocks are their schematics, and every op-amp takes its bias from
+bias_vt. The op-amp's extracted figures come from opamp_loop in
+signoff/opamp.toml, which feeds the drawn op-amp's extraction the current
+that bias_vt gives at tt, ss_cold, ff_hot and ss_cold_passive_low (ss,
+-20 C, 1.7 V with resistors and capacitors low).
 
 | Parameter | Condition | Figure | Limit | Run |
 |---|---|---|---|---|
@@ -66,11 +67,11 @@ ff_hot).
 | Vr/8 error | 8 mismatch draws, every corner | -0.059 to -0.017 LSB | ±0.25 LSB | refnet |
 | Reference common-mode excursion | 8 draws, every corner | 39 to 118 mV | at most 230 mV | refnet |
 | Residual with C1 and C2 sampling zero | 8 draws, tt | 4.5 to 39.9 uV (unmet) | at most 20 uV | refnet_zero |
-| Op-amp DC gain, extracted | every state, every corner | 93.96 to 96.32 dB | at least 72 dB | opamp_loop, op-amp extracted |
-| Op-amp phase margin, extracted | every state, every corner | 57.5 degrees worst (ss_cold, precharge), 61.3 (tt), 61.7 (ff_hot) | at least 55 | opamp_loop, op-amp extracted |
-| Op-amp common-mode phase margin, extracted | every state, every corner | 66.9 degrees worst | at least 55 | opamp_loop, op-amp extracted |
+| Op-amp DC gain, extracted | every state, the four corners of opamp.toml | 93.98 to 96.32 dB | at least 72 dB | opamp_loop, op-amp extracted |
+| Op-amp phase margin, extracted | every state, the four corners of opamp.toml | 57.8 degrees worst at ss_cold (precharge), 61.3 at tt, 61.6 at ff_hot; 52.6 at ss_cold_passive_low (precharge, unmet) | at least 55 | opamp_loop, op-amp extracted |
+| Op-amp common-mode phase margin, extracted | every state, the four corners of opamp.toml | 65.6 degrees worst (ss_cold_passive_low) | at least 55 | opamp_loop, op-amp extracted |
 | Op-amp phase margin, schematic | every state, every corner | 61.95 degrees worst | at least 55 | opamp_loop |
-| Op-amp supply current | each, IBIAS input left out | 10.62 to 10.74 uA | | opamp_loop |
+| Op-amp supply current | each, IBIAS input left out, tt, ss_cold, ff_hot | 10.22 to 11.25 uA | | opamp_loop, op-amp extracted |
 | Op-amp saturation margin, least device | every state, every corner | 0.134 to 0.226 V | at least 0 V | opamp_op |
 | Comparator offset after auto-zero | 30 mismatch draws, every corner | -0.371 to +0.488 mV | ±0.9 mV | comparator_az |
 | Bias start-up | 20 us supply ramp, every corner | 13.0 to 18.8 us | 100 us | bias_startup |
@@ -78,14 +79,13 @@ ff_hot).
 | Bias supply current | core and three 0.5 uA outputs | 2.39 to 2.61 uA | | bias_startup |
 
 The supply current budget of the plan, against what the benches print at tt,
-follows. The tracking Rz's replica branches add about 0.4 uA to each op-amp
-(10.64 uA, opamp_loop, against 10.23 uA before them), and the macro draws
-26.97 uA of its 30 uA.
+follows. The tracking Rz's replica branches add about 0.4 uA to each op-amp,
+and the macro draws 26.97 uA of its 30 uA.
 
 | Block | Plan (uA) | Figure at tt (uA) | Run |
 |---|---|---|---|
 | bias_vt, with its three outputs | 2.5 | 2.48 | bias_startup |
-| opamp_fd, each, IBIAS left out | 9.5 | 10.64 | opamp_loop |
+| opamp_fd, each, IBIAS left out | 9.5 | 10.60 | opamp_loop |
 | comparator, logic, drivers and leakage | 5.0 | 3.21, the rest of the total | supply less the above |
 | Whole macro | 26.5 | 26.97 | supply |
 

@@ -811,3 +811,68 @@ and it lost the direct operating point as well, as did an RC delay through an
 always-on gate. The op-amp is therefore kept as signed off, and the converter
 benches keep its schematic, until opamp_loop starts from a solution that does
 not depend on the driver's topology.
+
+## 16 Op-amp at the passive-low crossing
+
+**Phase margin with the bias that bias_vt gives.** opamp_loop fed every
+op-amp an ideal 0.5 uA, and the drawn op-amp was judged only at tt, ss_cold
+and ff_hot. At ss, -20 C, 1.7 V with resistors and capacitors low
+(ss_cold_passive_low), bias_vt gives each op-amp 0.689 uA, because its Vgs/R
+reference follows the low poly resistor, and the low MIM lowers the Miller
+capacitors. The crossover of the integrator's precharge state rises from 2.4
+to 4.1 MHz, and the extracted op-amp gives 52.6 degrees there against 57.8 at
+ss_cold (opamp_loop, extracted, bias from bias_vt). Removing the drawn wiring
+of one net pair at a time from a copy of the extraction showed the
+first-stage outputs xp and xn worth 2.9 degrees and the fold nodes 1.6. Their
+largest parts are the gates of the ten output units on each side and the P
+and N tracks that run side by side (xp to xn 6.4 fF, fp to fn 5.2 fF).
+
+The op-amp benches now take their bias from bias_vt, and signoff/opamp.toml
+judges the drawn op-amp at this crossing with the current that bias_vt gives
+at each corner. The row is not met there, and it stays in signoff/pending.
+
+**Changes that were tried and dropped.** Each change below was drawn,
+extracted and run in opamp_loop at the crossing, and where its margin was
+worth it, in convert on the schematic (code 8 unless named). The op-amp as built gives -0.167 LSB of
+first transfer at tt, code 8, and -0.068 at ss_cold.
+
+| Change | Crossing (degrees) | Dropped because |
+|---|---|---|
+| Rz 1.8 um wide | 58.6 | state (d) after F2k+1 falls to 54.1 degrees at ff_hot, where the loop stays near unity above the zero |
+| Rz 1.5 um | 63.7 | the same state falls to 45.0 degrees at ff_hot_low |
+| Rz 2.0 um | 55.4 | ff_hot, codes 8 and 1015, each take one decision against the preamp |
+| Cc 18 um | 60.6 | not run in convert, because Cc 17 um already took the first transfer past its limit |
+| Cc 17 um, Rz 2.0 um | 59.7 | first transfer -0.41 LSB at ss_cold, codes 8 and 1015 |
+| Output units 0.8 by 0.5 um | 56.0 | ff_hot, code 1015, takes decision 7 high against -112 mV of preamp; first transfer -0.21 LSB at tt |
+| The same with Rz 2.0 um | 59.2 | first transfer -0.28 LSB at tt and ff_hot, and a decision against the preamp at ff_hot |
+| 12 output units a side | 56.1 | first transfer -0.21 LSB at ss_cold |
+| 12 output units, Rz 2.64 um | 51.3 | the margin |
+| Input pair 8 um wide | 54.2 | the margin |
+| P and N units of the sink, load and output rows mirrored about the row's centre, then rows centred on one axis | 54.7 | refnet_zero with the drawn op-amp (tt, no mismatch) reads 962 uV against 148 uV, because the column search put OUTN's column beside a CMFB phase line (9.6 fF against 2.1) |
+| Output units 1.2 by 0.75 um, and an empty track before fn, xp and xn | 55.1 | ff_hot, codes 511 and 512, take decision 10 against 298 mV of preamp |
+
+The last change came closest. Its extracted op-amp gives 55.1 degrees at the
+crossing, 59.8 at ss_cold, 64.5 at tt and 66.0 at ff_hot, and at least 63.9
+at ss_hot_low, ff_hot_low and ss_cold_high (opamp_loop_corner_bias). The output gates fall from 71
+to 40 fF at ss_cold with Rz*gm2 unchanged (3.07 at ss_cold, 4.44 at ff_hot),
+the P and N couplings fall to 4.0 and 3.0 fF without moving a column, and
+refnet_zero with the drawn op-amp is unchanged (148.5 uV). In a whole run of
+signoff/sporit.toml's converter rows, 22 of the 24 conversions were exact,
+the first transfer stayed within -0.177 to +0.049 LSB and the rail margin at
+0.122 V or more, but ff_hot, codes 511 and 512, each took its last decision
+against the preamp.
+
+The first transfer is read half a period after R1, while the integrator is
+still settling from the input step with a time constant of about 110 ns
+(convert, tt, code 8, residue sampled every 50 ns), so every change to the
+zero or to the integrator's bandwidth moves it. The decisions against the
+preamp are the stepping over the latch's firing that the converter benches
+still show at ff_hot, not the op-amp. Every schematic change that was run at
+ff_hot moved them, so the op-amp cannot change until those benches resolve
+every firing.
+
+**Bias nodesets in opamp_loop.** The first deck with bias_vt set nodesets on
+its nodes at the typical levels. At ss_cold_high they sent the operating
+point to gmin and source stepping and then a transient one, with the
+reference outputs 0.33 V high, and state (r) read 59.2 degrees against 68.6.
+Without them every corner solves directly on the designed branch.
