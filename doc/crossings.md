@@ -13,36 +13,36 @@ gives what each run printed, and the command that repeats it follows.
 | Corner | Block | Bench | Figures |
 |---|---|---|---|
 | ss_hot_low | bias_vt | bias_startup | settle_us 19.2; final_ratio 1 |
-| ss_hot_low | opamp_fd | opamp_loop | dc_gain_db 94.14 to 94.99; unity_gain_mhz 1.357 to 4.654; phase_margin_deg 65.89 to 114.6; cm_phase_margin_deg 83.03 to 137.7 |
-| ss_hot_low | opamp_fd | opamp_op | saturation_margin_v 0.179 to 0.1793; least_saturated xp.xmsp3 |
+| ss_hot_low | opamp_fd | opamp_loop | dc_gain_db 94.12 to 94.96; unity_gain_mhz 1.255 to 4.257; phase_margin_deg 65.86 to 114.7; cm_phase_margin_deg 82.9 to 138.6 |
+| ss_hot_low | opamp_fd | opamp_op | saturation_margin_v 0.1801 to 0.1804; least_saturated xp.xmsp3 |
 | ss_hot_low | refnet | refnet | half_error_lsb -0.009076 to -0.001672; quarter_error_lsb -0.02631 to -0.01147; eighth_error_lsb -0.05495 to -0.04094 |
 | ss_hot_low | comparator | comparator_az | offset_mv 0.09766 |
 | ss_hot_low | comparator | strobe_delay | fire_delay_ns 629.6 |
 | ss_hot_low | sampler | convert | code_error_lsb -1; decision_faults 0; rail_margin_v 0.1556 |
 | ff_hot_low | bias_vt | bias_startup | settle_us 14.6; final_ratio 1 |
-| ff_hot_low | opamp_fd | opamp_loop | dc_gain_db 93.47 to 94.3; unity_gain_mhz 1.765 to 8.583; phase_margin_deg 66.25 to 110.8; cm_phase_margin_deg 74.92 to 131.6 |
-| ff_hot_low | opamp_fd | opamp_op | saturation_margin_v 0.1408 to 0.1411; least_saturated xp.xmsp1 |
+| ff_hot_low | opamp_fd | opamp_loop | dc_gain_db 93.47 to 94.32; unity_gain_mhz 1.834 to 8.922; phase_margin_deg 66.17 to 110.7; cm_phase_margin_deg 74.98 to 131.1 |
+| ff_hot_low | opamp_fd | opamp_op | saturation_margin_v 0.1404 to 0.1406; least_saturated xp.xmsp1 |
 | ff_hot_low | refnet | refnet | half_error_lsb -0.01289 to -0.006366; quarter_error_lsb -0.02704 to -0.00649; eighth_error_lsb -0.04996 to -0.03161 |
 | ff_hot_low | comparator | comparator_az | offset_mv 0.01959 |
 | ff_hot_low | comparator | strobe_delay | fire_delay_ns 434.5 |
 | ff_hot_low | sampler | convert | code_error_lsb 0; decision_faults 0; rail_margin_v 0.133 |
 | ss_cold_high | bias_vt | bias_startup | settle_us 17; final_ratio 1 |
-| ss_cold_high | opamp_fd | opamp_loop | dc_gain_db 97.1 to 97.83; unity_gain_mhz 1.543 to 4.749; phase_margin_deg 70.05 to 113.2; cm_phase_margin_deg 75.99 to 128.2 |
-| ss_cold_high | opamp_fd | opamp_op | saturation_margin_v 0.2706 to 0.3028; least_saturated xi.xmpt1 |
+| ss_cold_high | opamp_fd | opamp_loop | dc_gain_db 97.07 to 97.79; unity_gain_mhz 1.498 to 4.602; phase_margin_deg 70.18 to 113.2; cm_phase_margin_deg 75.98 to 128.5 |
+| ss_cold_high | opamp_fd | opamp_op | saturation_margin_v 0.2734 to 0.3031; least_saturated xi.xmpt1 |
 | ss_cold_high | refnet | refnet | half_error_lsb -0.007999 to -0.002238; quarter_error_lsb -0.03241 to -0.01812; eighth_error_lsb -0.07228 to -0.06053 |
 | ss_cold_high | comparator | comparator_az | offset_mv 0.01958 |
 | ss_cold_high | comparator | strobe_delay | fire_delay_ns 673.8 |
 | ss_cold_high | sampler | convert | code_error_lsb 0; decision_faults 0; rail_margin_v 0.1549 |
 | ss_cold_passive_low | bias_vt | bias_startup | settle_us 18.8; final_ratio 1 |
-| ss_cold_passive_low | opamp_fd | opamp_loop | dc_gain_db 95.21 to 95.8; unity_gain_mhz 1.896 to 5.287; phase_margin_deg 60.15 to 105.7; cm_phase_margin_deg 72.95 to 111.4 |
-| ss_cold_passive_low | opamp_fd | opamp_op | saturation_margin_v 0.1342 to 0.1372; least_saturated xi.xmkp |
+| ss_cold_passive_low | opamp_fd | opamp_loop | dc_gain_db 94.35 to 94.93; unity_gain_mhz 2.531 to 7.289; phase_margin_deg 57.98 to 105.7; cm_phase_margin_deg 73.7 to 108.6 |
+| ss_cold_passive_low | opamp_fd | opamp_op | saturation_margin_v 0.0984 to 0.1014; least_saturated xi.xmkp |
 | ss_cold_passive_low | refnet | refnet | half_error_lsb -0.01084 to 0.01827; quarter_error_lsb -0.0276 to -0.01243; eighth_error_lsb -0.06676 to -0.04391 |
 | ss_cold_passive_low | comparator | comparator_az | offset_mv 0.09766 |
 | ss_cold_passive_low | comparator | strobe_delay | fire_delay_ns 334.9 |
 | ss_cold_passive_low | sampler | convert | code_error_lsb 0; decision_faults 10; rail_margin_v 0.1494 |
 | ff_hot_passive_high | bias_vt | bias_startup | settle_us 12.2; final_ratio 1 |
-| ff_hot_passive_high | opamp_fd | opamp_loop | dc_gain_db 93.96 to 94.91; unity_gain_mhz 1.42 to 11.37; phase_margin_deg 71.18 to 102.5; cm_phase_margin_deg 76.4 to 145.6 |
-| ff_hot_passive_high | opamp_fd | opamp_op | saturation_margin_v 0.1426 to 0.1429; least_saturated xi.xmsn1 |
+| ff_hot_passive_high | opamp_fd | opamp_loop | dc_gain_db 93.72 to 94.63; unity_gain_mhz 1.058 to 8.729; phase_margin_deg 72.05 to 103; cm_phase_margin_deg 75.13 to 151.2 |
+| ff_hot_passive_high | opamp_fd | opamp_op | saturation_margin_v 0.1443 to 0.1445; least_saturated xi.xmsp1 |
 | ff_hot_passive_high | refnet | refnet | half_error_lsb -0.01117 to -0.006932; quarter_error_lsb -0.09688 to -0.01089; eighth_error_lsb -0.09981 to -0.03101 |
 | ff_hot_passive_high | comparator | comparator_az | offset_mv 0.01958 |
 | ff_hot_passive_high | comparator | strobe_delay | fire_delay_ns 925.4 |
