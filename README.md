@@ -54,9 +54,9 @@ after every run.
 | reference_half | -0.25 to 0.25 LSB | -0.01549 to 0.006363 | tt, ss_cold, ff_hot | schematic | met |
 | reference_quarter | -0.25 to 0.25 LSB | -0.03515 to 0.0002409 | tt, ss_cold, ff_hot | schematic | met |
 | reference_eighth | -0.25 to 0.25 LSB | -0.0594 to -0.01668 | tt, ss_cold, ff_hot | schematic | met |
-| opamp_gain | at least 72 dB | 93.96 to 96.32 | tt, ss_cold, ff_hot | schematic | met |
-| opamp_phase_margin | at least 55 deg | 61.95 to 115.4 | tt, ss_cold, ff_hot | schematic | met |
-| opamp_cm_phase_margin | at least 55 deg | 73.94 to 134.5 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_gain | at least 72 dB | 93.98 to 96.32 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_phase_margin | at least 55 deg | 62.19 to 115.4 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_cm_phase_margin | at least 55 deg | 74.01 to 134 | tt, ss_cold, ff_hot | schematic | met |
 | comparator_offset | -0.9 to 0.9 mV | -0.371 to 0.4883 | tt, ss_cold, ff_hot | schematic | met |
 | bias_startup_time | at most 100 us | 13 to 18.8 | tt, ss_cold, ff_hot | schematic | met |
 | bias_startup_level | 0.9 to 1.1 | 1 | tt, ss_cold, ff_hot | schematic | met |
@@ -84,7 +84,7 @@ after every run.
 | supply_code | -1 to 1 LSB | 0.001295 | tt | schematic | met |
 | first_transfer | -0.25 to 0.25 LSB | -0.1675 to 0.07871 | tt, ss_cold, ff_hot | schematic | met |
 | reference_cm_excursion | at most 230 mV | 38.92 to 118.1 | tt, ss_cold, ff_hot | schematic | met |
-| opamp_saturation_margin | at least 0 V | 0.1342 to 0.2264 | tt, ss_cold, ff_hot | schematic | met |
+| opamp_saturation_margin | at least 0 V | 0.1383 to 0.2264 | tt, ss_cold, ff_hot | schematic | met |
 
 The drawn cores are judged on their own in signoff/refnet.toml and
 signoff/opamp.toml (DRC, LVS, extraction and one row each).
@@ -131,11 +131,15 @@ doc/crossings.md).
 `.ci/run` installs what the project imports, builds everything from source,
 runs `signoff run` on each configuration in signoff/, prints the wall time of
 each bench and the open items, and runs the tests. Its last run on this
-8-core machine, on a clean clone with an empty HOME, exited 0 after 26
-minutes: signoff/opamp.toml and signoff/refnet.toml gave SIGNOFF PASS,
-signoff/sporit.toml gave SIGNOFF OPEN in 24.1 minutes with every failing item
-on signoff/pending, and the 81 tests passed. Its benches took 173 CPU-minutes
-over 193 runs (convert 56, convert_fast 41, comparator_az 35, refnet 16),
-within the 220 planned. The run before, of the same benches, took 221
-CPU-minutes and 30.6 minutes, so the sum varies by about a quarter from run
-to run. Nothing else ran alongside either.
+8-core machine, on a clean clone with an empty HOME, exited 0 after 68
+minutes: signoff/refnet.toml gave SIGNOFF PASS, signoff/opamp.toml gave
+SIGNOFF OPEN with its phase margin at ss_cold_passive_low on signoff/pending,
+signoff/sporit.toml gave SIGNOFF OPEN in 62.9 minutes with every failing item
+on signoff/pending, and the 81 tests passed. Its benches took 450 CPU-minutes
+over 193 runs (convert 127, convert_fast 102, comparator_az 93, refnet 54),
+against the 220 planned. The converter benches were not changed since the
+run before, which took 173 CPU-minutes, and one convert run (tt, code 8) took
+278 s of analysis alone on this machine against about 120 s a run then, so
+the rise comes from the machine. On a 2-core machine such a run would pass
+CI's 120-minute limit, so the budget stands open in signoff/pending. Nothing
+else ran alongside.

@@ -70,9 +70,9 @@ that bias_vt gives at tt, ss_cold, ff_hot and ss_cold_passive_low (ss,
 | Op-amp DC gain, extracted | every state, the four corners of opamp.toml | 93.98 to 96.32 dB | at least 72 dB | opamp_loop, op-amp extracted |
 | Op-amp phase margin, extracted | every state, the four corners of opamp.toml | 57.8 degrees worst at ss_cold (precharge), 61.3 at tt, 61.6 at ff_hot; 52.6 at ss_cold_passive_low (precharge, unmet) | at least 55 | opamp_loop, op-amp extracted |
 | Op-amp common-mode phase margin, extracted | every state, the four corners of opamp.toml | 65.6 degrees worst (ss_cold_passive_low) | at least 55 | opamp_loop, op-amp extracted |
-| Op-amp phase margin, schematic | every state, every corner | 61.95 degrees worst | at least 55 | opamp_loop |
+| Op-amp phase margin, schematic | every state, every corner | 62.19 degrees worst | at least 55 | opamp_loop |
 | Op-amp supply current | each, IBIAS input left out, tt, ss_cold, ff_hot | 10.22 to 11.25 uA | | opamp_loop, op-amp extracted |
-| Op-amp saturation margin, least device | every state, every corner | 0.134 to 0.226 V | at least 0 V | opamp_op |
+| Op-amp saturation margin, least device | every state, every corner | 0.138 to 0.226 V | at least 0 V | opamp_op |
 | Comparator offset after auto-zero | 30 mismatch draws, every corner | -0.371 to +0.488 mV | ±0.9 mV | comparator_az |
 | Bias start-up | 20 us supply ramp, every corner | 13.0 to 18.8 us | 100 us | bias_startup |
 | Bias final current ratio | every corner | 1.000 | 0.9 to 1.1 | bias_startup |
